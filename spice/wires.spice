@@ -1,0 +1,1 @@
+* wires.spice  estimated wire loads between blocks
