@@ -3,7 +3,7 @@
 # =============================================================================
 
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS     := bias fast_osc slow_osc corrector splitter window_gate detector_unit arbiter sampler
+CELLS     := bias fast_osc slow_osc corrector splitter window_gate detector_first detector_unit arbiter sampler
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
 CONFIG    := signoff/mikro_toss.toml
 PYTHON    ?= python3
