@@ -12,13 +12,14 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=EN}
 C {devices/opin.sym} -300 -220 0 0 {name=p5 lab=VBN}
 C {devices/opin.sym} -300 -180 0 0 {name=p6 lab=VBP}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-T {enable switch into the decoupled VBN; carries no DC current} 40 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+T {enable switch into the decoupled VBN, no DC current. Low threshold, so it still conducts at ss and -40 C} 40 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=IBIAS}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=EN}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=VBN}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -100 0 0 {name=M11 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -100 0 0 {name=M11 W=2 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS half of the enable switch, low threshold as M1} -160 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 -70 0 1 {name=l41 lab=IBIAS}
 C {devices/lab_pin.sym} -220 -100 0 0 {name=l42 lab=EN_N}
 C {devices/lab_pin.sym} -180 -130 0 1 {name=l43 lab=VBN}
@@ -74,12 +75,13 @@ C {devices/lab_pin.sym} 420 -170 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l32 lab=VDD}
 
 C {sky130_fd_pr/pfet_01v8.sym} 800 -50 0 0 {name=M9 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-T {enable inverter} 840 -70 0 0 0.2 0.2 {}
+T {enable inverter PMOS} 840 -70 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -80 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 780 -50 0 0 {name=l34 lab=EN}
 C {devices/lab_pin.sym} 820 -20 0 1 {name=l35 lab=EN_N}
 C {devices/lab_pin.sym} 820 -50 0 1 {name=l36 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 50 0 0 {name=M10 W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {enable inverter NMOS} 840 30 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 20 0 1 {name=l37 lab=EN_N}
 C {devices/lab_pin.sym} 780 50 0 0 {name=l38 lab=EN}
 C {devices/lab_pin.sym} 820 80 0 1 {name=l39 lab=VSS}
