@@ -8,9 +8,26 @@ NETLISTS  := $(CELLS:%=build/cells/%.spice)
 CONFIG    := signoff/mikro_toss.toml
 PYTHON    ?= python3
 
-.PHONY: all cells rtl main test pytest signoff clean
+.PHONY: all cells rtl logic-bench main test pytest signoff clean
 
 all: main
+
+# -----------------------------------------------------------------------------
+# Main run and tests
+# -----------------------------------------------------------------------------
+
+CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+main: cells rtl
+	signoff sim $(CONFIG) top --corner tt --out build/signoff/main
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cells rtl
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # -----------------------------------------------------------------------------
 # Cell netlists from the schematics
@@ -26,3 +43,26 @@ build/cells/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Logic for d_cosim, and the calibrator's own bench
+# -----------------------------------------------------------------------------
+
+IVERILOG := iverilog -g2012
+
+rtl: build/rtl/calibrator_cosim.vvp build/rtl/sequencer.vvp
+
+build/rtl/calibrator_cosim.vvp: rtl/calibrator.sv rtl/calibrator_cosim.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ $^
+
+build/rtl/sequencer.vvp: benches/sequencer.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ $^
+
+build/logic/calibrator_tb.vvp: rtl/calibrator.sv tests/logic/calibrator_tb.sv
+	@mkdir -p build/logic
+	$(IVERILOG) -o $@ $^
+
+logic-bench: build/logic/calibrator_tb.vvp
+	vvp -n $<

@@ -1,0 +1,52 @@
+* =============================================================================
+* cosim.spice  calibrator and bench sequencer joined by bridges
+* =============================================================================
+
+* -----------------------------------------------------------------------------
+* Logic inputs: standard-cell input loads, then threshold bridges
+* -----------------------------------------------------------------------------
+
+xload_clk clk_slow 0 0 vlog vlog clk_slow_b sky130_fd_sc_hd__inv_1
+xload_wh  win_h    0 0 vlog vlog win_h_b    sky130_fd_sc_hd__inv_1
+xload_wl  win_l    0 0 vlog vlog win_l_b    sky130_fd_sc_hd__inv_1
+
+aadc [clk_slow win_h win_l] [d_clk d_win_h d_win_l] logic_input
+.model logic_input adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
++ rise_delay=150p fall_delay=150p
+
+* -----------------------------------------------------------------------------
+* Calibrator and sequencer
+* -----------------------------------------------------------------------------
+
+acal [d_clk d_rst_n d_en d_win_h d_win_l]
++    [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cal_done d_cal_fault]
++    calibrator
+.model calibrator d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibrator_cosim.vvp"]
+
+aseq [d_clk d_cal_done d_mode] [d_rst_n d_en d_ripple_on d_finished] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+
+amode [mode_level] [d_mode] logic_input
+vmode mode_level 0 {mode*vdd}
+
+* -----------------------------------------------------------------------------
+* Logic outputs: bridges, then the drive resistance of a small buffer
+* -----------------------------------------------------------------------------
+
+adac [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_en]
++    [b_code7 b_code6 b_code5 b_code4 b_code3 b_code2 b_code1 b_code0 b_en] logic_output
+.model logic_output dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p input_load=1f
+
+rcode7 b_code7 code7 1.5k
+rcode6 b_code6 code6 1.5k
+rcode5 b_code5 code5 1.5k
+rcode4 b_code4 code4 1.5k
+rcode3 b_code3 code3 1.5k
+rcode2 b_code2 code2 1.5k
+rcode1 b_code1 code1 1.5k
+rcode0 b_code0 code0 1.5k
+ren    b_en    en    1.5k
+
+* Flags for the measurement only
+aflag [d_cal_done d_cal_fault d_rst_n d_ripple_on d_finished]
++     [cal_done cal_fault rst_n_mon ripple_on finished] logic_output

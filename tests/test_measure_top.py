@@ -1,0 +1,101 @@
+# =============================================================================
+# test_measure_top.py  whole-circuit figures from a synthetic run
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure_top import measure  # noqa: E402
+from signals import square, step  # noqa: E402
+from waveform import WaveformError  # noqa: E402
+
+VDD = 1.8
+SLOW = 50e-9
+FIRST_EDGE = 310e-9
+RELEASE = 300e-9
+DONE = FIRST_EDGE + 32 * SLOW + 0.5e-9
+
+
+def run(duty=0.496, code=75, fault=False, current=100e-6, win_hold=4e-9, last_fire=40e-9):
+    time = np.arange(0, DONE + 10.5 * SLOW, 5e-12)
+    fast = square(time, 4e-9, duty, VDD, edge=40e-12, delay=0.13e-9)
+    slow = square(time, SLOW, 0.5, VDD, edge=60e-12, delay=FIRST_EDGE)
+    edges = FIRST_EDGE + SLOW * np.arange(0, int(time[-1] / SLOW))
+    bit = np.zeros_like(time)
+    for edge in edges:
+        bit[time > edge + 200e-12] = VDD * (np.interp(edge, time, fast) > VDD / 2)
+    win_l = np.zeros_like(time)
+    request_h = np.full_like(time, VDD)
+    request_l = np.full_like(time, VDD)
+    for edge in edges:
+        win_l[(time > edge + 42e-9) & (time < edge + SLOW + win_hold)] = VDD
+        request_h[(time > edge + 5e-9) & (time > edge + 38e-9)] = 0
+        request_h[time > edge + SLOW + 5e-9] = VDD
+        request_l[(time > edge + last_fire) & (time < edge + SLOW + 5e-9)] = 0
+    waves = {
+        "time": time, "v(vdd)": np.full_like(time, VDD), "i(vsup)": np.full_like(time, -current),
+        "v(clk_slow)": slow, "v(xana.fast)": fast, "v(xana.fast_raw)": fast, "v(bit)": bit,
+        "v(win_h)": np.zeros_like(time), "v(win_l)": win_l,
+        "v(xana.xmon.req_h)": request_h, "v(xana.xmon.req_l)": request_l,
+        "v(cal_done)": step(time, DONE, VDD), "v(cal_fault)": step(time, 0.5e-6, VDD) * fault,
+        "v(rst_n_mon)": step(time, RELEASE, VDD),
+    }
+    for bit_index in range(8):
+        waves[f"v(code{bit_index})"] = np.full_like(time, VDD * ((code >> bit_index) & 1))
+    return waves
+
+
+@pytest.fixture(scope="module")
+def good():
+    return measure(run(), VDD)
+
+
+def test_known_figures(good):
+    assert good["works"] == 1
+    assert good["cal_cycles"] == 33
+    assert good["final_code"] == 75
+    assert good["duty_error_pct"] == pytest.approx(0.4, abs=0.01)
+    assert good["power_uw"] == pytest.approx(180, rel=1e-3)
+    assert good["capture_margin_ns"] == pytest.approx(3.0, abs=0.05)
+    assert good["fire_margin_pct"] == pytest.approx(20, abs=0.2)
+    assert good["fast_mhz"] == pytest.approx(250, rel=1e-3)
+    assert good["slow_mhz"] == pytest.approx(20, rel=1e-3)
+    assert good["edge_ps"] == pytest.approx(32, abs=2)
+    assert good["sampler_misses"] == 0
+
+
+def test_duty_error_has_no_sign():
+    assert measure(run(duty=0.504), VDD)["duty_error_pct"] == pytest.approx(0.4, abs=0.01)
+    assert measure(run(duty=0.49), VDD)["duty_error_pct"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_later_firing_lowers_margin():
+    assert measure(run(last_fire=45e-9), VDD)["fire_margin_pct"] == pytest.approx(10, abs=0.2)
+
+
+def test_failures_clear_works():
+    assert measure(run(fault=True), VDD)["works"] == 0
+    assert measure(run(code=255), VDD)["works"] == 0
+    assert measure(run(code=0), VDD)["works"] == 0
+
+
+def test_sampler_miss_clears_works():
+    waves = run()
+    time = waves["time"]
+    inside = (time > DONE + 3 * SLOW) & (time < DONE + 4 * SLOW)
+    waves["v(bit)"][inside] = VDD - waves["v(bit)"][inside]
+    figures = measure(waves, VDD)
+    assert figures["sampler_misses"] >= 1
+    assert figures["works"] == 0
+
+
+def test_missing_vector_fails():
+    waves = run()
+    del waves["v(xana.xmon.req_l)"]
+    with pytest.raises(WaveformError):
+        measure(waves, VDD)
