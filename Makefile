@@ -50,15 +50,11 @@ clean:
 
 IVERILOG := iverilog -g2012
 
-rtl: build/rtl/calibrator_cosim.vvp build/rtl/sequencer.vvp
+rtl: build/rtl/bench_logic.vvp
 
-build/rtl/calibrator_cosim.vvp: rtl/calibrator.sv rtl/calibrator_cosim.sv
+build/rtl/bench_logic.vvp: rtl/calibrator.sv rtl/calibrator_cosim.sv benches/sequencer.sv benches/bench_logic.sv
 	@mkdir -p build/rtl
-	$(IVERILOG) -o $@ $^
-
-build/rtl/sequencer.vvp: benches/sequencer.sv
-	@mkdir -p build/rtl
-	$(IVERILOG) -o $@ $^
+	$(IVERILOG) -s bench_logic -o $@ $^
 
 build/logic/calibrator_tb.vvp: rtl/calibrator.sv tests/logic/calibrator_tb.sv
 	@mkdir -p build/logic

@@ -15,19 +15,19 @@ aadc [clk_slow win_h win_l] [d_clk d_win_h d_win_l] logic_input
 + rise_delay=150p fall_delay=150p
 
 * -----------------------------------------------------------------------------
-* Calibrator and sequencer
+* Calibrator with the bench's sequencer
 * -----------------------------------------------------------------------------
 
-acal [d_clk d_rst_n d_en d_win_h d_win_l]
-+    [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cal_done d_cal_fault]
-+    calibrator
-.model calibrator d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibrator_cosim.vvp"]
+alogic [d_clk d_win_h d_win_l d_mode1 d_mode0]
++      [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_cal_done d_cal_fault
++       d_rst_n d_en d_ripple_on d_finished]
++      bench_logic
+.model bench_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_logic.vvp"]
 
-aseq [d_clk d_cal_done d_mode] [d_rst_n d_en d_ripple_on d_finished] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-
-amode [mode_level] [d_mode] logic_input
-vmode mode_level 0 {mode*vdd}
+* Sequence: 0 calibrates from RST_N, 1 adds the supply wave, 2 starts from EN
+amode [mode1_level mode0_level] [d_mode1 d_mode0] logic_input
+vmode1 mode1_level 0 {vdd*floor(mode/2)}
+vmode0 mode0_level 0 {vdd*(mode-2*floor(mode/2))}
 
 * -----------------------------------------------------------------------------
 * Logic outputs: bridges, then the drive resistance of a small buffer

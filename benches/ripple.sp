@@ -1,6 +1,5 @@
 * ripple.sp  calibrated duty under a supply square wave
-.include ../spice/mikro_toss_analog.spice
-.include cosim.spice
+.include macro.spice
 
 .param mode=1
 
@@ -12,24 +11,15 @@ vsup   sup   0    {vdd}
 vwave  wave  0    pulse(-0.05 0.05 0 1n 1n 37.4615n 76.923n)
 bwave  wavy  sup  v = v(wave) * v(ripple_on) / {vdd}
 rsup   wavy  vdd  0.5
-vlogic vlog  0    {vdd}
-iref   vdd   ibias 10u
-
-* -----------------------------------------------------------------------------
-* Macro
-* -----------------------------------------------------------------------------
-
-xana vdd 0 ibias en code7 code6 code5 code4 code3 code2 code1 code0
-+    clk_slow bit win_h win_l mikro_toss_analog
 
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
 
-.tran 10p 12u
+.tran 50p 12u
 .control
 save v(xana.fast) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(cal_done) v(cal_fault) v(en) v(ripple_on) v(clk_slow)
++ v(cal_done) v(cal_fault) v(en) v(ripple_on) v(clk_slow) v(finished)
 stop when v(finished) > 0.5
 run
 set filetype=binary

@@ -4,41 +4,44 @@
 
 `timescale 1ns / 1ps
 
-// Mode 0 (top): release reset, calibrate, run eight slow cycles, stop.
-// Mode 1 (ripple): calibrate quietly, switch the supply wave on at the held
-// code, then recalibrate under the wave by an enable toggle, stop.
+// Mode 0: release RST_N, calibrate, run ten slow cycles.
+// Mode 1: as mode 0, then switch the supply wave on at the held code, and
+// recalibrate under the wave after an enable toggle.
+// Mode 2: RST_N high throughout, raise EN with the bias at zero, calibrate,
+// run ten slow cycles.
 module sequencer (
-    input  logic [2:0] in_bits,    // slow cal_done mode
-    output logic [3:0] out_bits    // rst_n en ripple_on finished
+    input  logic slow,
+    input  logic cal_done,
+    input  logic [1:0] mode,
+    output logic rst_n,
+    output logic en,
+    output logic ripple_on = 1'b0,
+    output logic finished = 1'b0
 );
 
     localparam int RUN_CYCLES    = 10;
     localparam int WINDOW_CYCLES = 16;
     localparam int TIMEOUT       = 64;
 
-    logic slow, cal_done, mode;
-    logic rst_n = 1'b0;
-    logic en = 1'b1;
-    logic ripple_on = 1'b0;
-    logic finished = 1'b0;
-
-    assign {slow, cal_done, mode} = in_bits;
-    assign out_bits = {rst_n, en, ripple_on, finished};
-
     // Waits for CAL_DONE, counting slow edges up to the time-out.
     task automatic await_done();
         int cycles = 0;
-        while (!cal_done && cycles < TIMEOUT) begin
+        while (cal_done !== 1'b1 && cycles < TIMEOUT) begin
             @(posedge slow);
             cycles++;
         end
     endtask
 
+    // RST_N or EN leaves the unknown power-up state as a falling edge, so
+    // the calibrator's asynchronous reset takes effect in simulation. The mode
+    // is read after the bridges have settled.
     initial begin
-        #300 rst_n = 1'b1;
+        {rst_n, en} = 2'bxx;
+        #1 {rst_n, en} = (mode == 2'd2) ? 2'b10 : 2'b01;
+        #299 {rst_n, en} = 2'b11;
         await_done();
 
-        if (mode) begin
+        if (mode == 2'd1) begin
             repeat (WINDOW_CYCLES) @(posedge slow);
             ripple_on = 1'b1;
             #700 en = 1'b0;

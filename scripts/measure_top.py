@@ -15,6 +15,7 @@ from waveform import WaveformError, crossings, duty_cycle, level_at, read_raw, t
 DUTY_PERIODS = 32          # fast periods in the residual-duty window
 POWER_CYCLES = 8           # slow cycles in the power window
 LOGIC_CAPTURE_NS = 1.0     # clock insertion plus hold of the calibrator's registers
+FIRST_VOTED_CYCLE = 7      # slow cycles after release before the first window the search reads
 CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
 
 
@@ -30,12 +31,14 @@ def measure(waves, vdd):
     fast = vector(waves, "xana.fast")
     figures = {}
 
-    release = crossings(time, vector(waves, "rst_n_mon"), half, 1)
-    if not len(release):
-        raise WaveformError("RST_N never rises")
-    release = release[0]
-    slow_edges = crossings(time, slow, half, 1)
+    # Calibration starts at the last release of RST_N or EN before CAL_DONE
     done = crossings(time, vector(waves, "cal_done"), half, 1)
+    releases = np.concatenate([crossings(time, vector(waves, name), half, 1) for name in ("rst_n_mon", "en")])
+    releases = releases[releases < (done[0] if len(done) else time[-1])]
+    if not len(releases):
+        raise WaveformError("neither RST_N nor EN rises before calibration")
+    release = float(releases.max())
+    slow_edges = crossings(time, slow, half, 1)
     done = done[done > release]
     calibrated = bool(len(done))
     end = time[-1]
@@ -111,10 +114,11 @@ def measure(waves, vdd):
         raise WaveformError("no slow edge with a held WIN signal")
     figures["capture_margin_ns"] = 1e9 * min(holds) - LOGIC_CAPTURE_NS
 
-    # Firing margin: both chains fire before the next slow edge
+    # Firing margin: both chains fire before the next slow edge, in every
+    # cycle from the first window that the search reads
     margins = []
     request_falls = [crossings(time, vector(waves, name), half, -1) for name in ("xana.xmon.req_h", "xana.xmon.req_l")]
-    cycle_edges = slow_edges[slow_edges > release]
+    cycle_edges = slow_edges[slow_edges > release][FIRST_VOTED_CYCLE:]
     for start, stop in zip(cycle_edges[:-1], cycle_edges[1:]):
         fired = [times[(times > start) & (times < stop)] for times in request_falls]
         if all(len(times) for times in fired):

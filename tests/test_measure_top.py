@@ -21,7 +21,7 @@ RELEASE = 300e-9
 DONE = FIRST_EDGE + 32 * SLOW + 0.5e-9
 
 
-def run(duty=0.496, code=75, fault=False, current=100e-6, win_hold=4e-9, last_fire=40e-9):
+def run(duty=0.496, code=75, fault=False, current=100e-6, win_hold=4e-9, last_fire=40e-9, from_enable=False):
     time = np.arange(0, DONE + 10.5 * SLOW, 5e-12)
     fast = square(time, 4e-9, duty, VDD, edge=40e-12, delay=0.13e-9)
     slow = square(time, SLOW, 0.5, VDD, edge=60e-12, delay=FIRST_EDGE)
@@ -43,7 +43,8 @@ def run(duty=0.496, code=75, fault=False, current=100e-6, win_hold=4e-9, last_fi
         "v(win_h)": np.zeros_like(time), "v(win_l)": win_l,
         "v(xana.xmon.req_h)": request_h, "v(xana.xmon.req_l)": request_l,
         "v(cal_done)": step(time, DONE, VDD), "v(cal_fault)": step(time, 0.5e-6, VDD) * fault,
-        "v(rst_n_mon)": step(time, RELEASE, VDD),
+        "v(rst_n_mon)": step(time, 1e-9 if from_enable else RELEASE, VDD),
+        "v(en)": step(time, RELEASE if from_enable else 1e-9, VDD),
     }
     for bit_index in range(8):
         waves[f"v(code{bit_index})"] = np.full_like(time, VDD * ((code >> bit_index) & 1))
@@ -69,6 +70,20 @@ def test_known_figures(good):
     assert good["sampler_misses"] == 0
 
 
+def test_release_by_enable():
+    figures = measure(run(from_enable=True), VDD)
+    assert figures["cal_cycles"] == 33
+    assert figures["works"] == 1
+
+
+def test_release_missing_fails():
+    waves = run()
+    waves["v(rst_n_mon)"] = np.zeros_like(waves["time"])
+    waves["v(en)"] = np.zeros_like(waves["time"])
+    with pytest.raises(WaveformError):
+        measure(waves, VDD)
+
+
 def test_duty_error_has_no_sign():
     assert measure(run(duty=0.504), VDD)["duty_error_pct"] == pytest.approx(0.4, abs=0.01)
     assert measure(run(duty=0.49), VDD)["duty_error_pct"] == pytest.approx(1.0, abs=0.01)
@@ -76,6 +91,17 @@ def test_duty_error_has_no_sign():
 
 def test_later_firing_lowers_margin():
     assert measure(run(last_fire=45e-9), VDD)["fire_margin_pct"] == pytest.approx(10, abs=0.2)
+
+
+def test_firing_counts_from_the_first_voted_window():
+    waves = run()
+    time = waves["time"]
+    early = time < FIRST_EDGE + 6.5 * SLOW
+    waves["v(xana.xmon.req_l)"][early] = VDD
+    assert measure(waves, VDD)["fire_margin_pct"] == pytest.approx(20, abs=0.2)
+    late = (time > FIRST_EDGE + 7.5 * SLOW) & (time < FIRST_EDGE + 8 * SLOW + 5e-9)
+    waves["v(xana.xmon.req_l)"][late] = VDD
+    assert measure(waves, VDD)["fire_margin_pct"] == -100
 
 
 def test_failures_clear_works():

@@ -34,6 +34,7 @@ module calibrator_tb;
     real duty_slope = 12.0 / 255.0;
     int  blind_windows = 0;    // windows left with no decision
     int  blind_after   = 0;    // cycles after release before the first blind window
+    bit  contrary      = 1'b0; // one window in three votes the wrong way
     int  cycle = 0;
 
     always @(posedge clk) begin
@@ -47,6 +48,7 @@ module calibrator_tb;
         #35 if (!blind) begin
             win_h = duty > 50.0;
             win_l = duty < 50.0;
+            if (contrary && cycle % 3 == 1) {win_h, win_l} = {win_l, win_h};
         end
     end
 
@@ -141,6 +143,13 @@ module calibrator_tb;
         check(cal_done && code == 8'd127, "no decision: still converges to 127");
         check(cal_fault, "no decision: fault set");
         check(cycles == 34, $sformatf("no decision: window taken again, 34 cycles, took %0d", cycles));
+
+        // Majority vote outweighs one contrary window a bit
+        @(negedge clk) rst_n = 1'b0;
+        contrary = 1'b1;
+        calibrate(cycles);
+        check(cal_done && !cal_fault && code == 8'd127, "contrary window: majority still gives 127");
+        contrary = 1'b0;
 
         // Monitor dead: no CAL_DONE, fault set
         @(negedge clk) rst_n = 1'b0;
