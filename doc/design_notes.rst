@@ -69,10 +69,76 @@ With a three-inverter buffer the slow output rose in 103 ps at fs, because the
 long-channel first stage's slow edge carried through. A five-inverter buffer
 gives 53 ps.
 
-3 Benches
+3 Monitor
 =========
 
-3.1 Two Icarus designs in one simulation
+3.1 Sense gate as the integrating capacitor
+-------------------------------------------
+
+The first unit used the sense device's gate as its node capacitor, and the chain
+fired 15 ns after the window because gate capacitance jumps at inversion. A small
+sense device with a PMOS capacitor held in inversion gives a linear node.
+
+3.2 Series starver and switch
+-----------------------------
+
+With the starver in series with the phase switch, a unit at 50% duty took 2.9
+times its ungated time, not 2, because the starver's own capacitance kept
+charging the node through the off phase. The first unit now steers its current
+to VSS through a dump switch while the phase is inactive.
+
+3.3 Window edges against data edges
+-----------------------------------
+
+Opening and closing the window on fast rising edges raced the splitter's data
+edges, and chain H led by 185 ps (0.4% of duty). OPEN and DONE are retimed to
+about 0.6 ns after the falling edge, in the middle of a low phase.
+
+3.4 Reset overlapping DONE
+--------------------------
+
+DONE was still high when RST fell, so the starver drain charge dumped unequally
+into both nodes (0.15 V). RST lasts a full fast period and ends after DONE falls.
+
+3.5 Short units firing inside the window at 125 C
+-------------------------------------------------
+
+At ff and fs, leakage through low-threshold XIN switches and the soft handoff let
+the short units fire inside the window, and chain L led by 1.1 ns (2.3% of duty).
+Standard-threshold XIN switches and a keeper on every OUT stop it.
+
+3.6 Window length at fs
+-----------------------
+
+With the keepers, a window of six fast periods fired too late at fs, so the
+window is five fast periods.
+
+3.7 DONE acting before OPEN
+---------------------------
+
+Chain H had a systematic advantage of 0.1% to 0.4% because DONE's single NMOS
+switched before OPEN's two-transistor stack. That NMOS is lengthened to
+L = 0.4 um.
+
+3.8 Arbiter offset
+------------------
+
+At ff the arbiter disagreed with leads of about 6 ps from its own offset. The
+balance bench requires agreement only for leads over 10 ps (0.025% of duty).
+
+3.9 Mismatch of the first unit
+------------------------------
+
+With an 80 um2 low-threshold starver, the 30-sample balance run reached 1.33%,
+because the starver's current sigma is about 0.8% at that area (matching
+constant near 10.9 mV um, gm/Id near 6.4 per volt at VBP). Meeting the 0.25%
+mismatch budget needs about 800 um2, or one steered starver shared by both
+chains inside the window. This is open.
+
+4 Benches
+=========
+
+4.1 Two Icarus designs in one simulation
 ----------------------------------------
 
 A second d_cosim instance running Icarus (the bench sequencer beside the
@@ -80,9 +146,22 @@ calibrator) reported zero ports, because ngspice loads one Icarus design a
 simulation. The sequencer and the calibrator now share one instance through a
 bench wrapper, with the calibrator's own wrapper unchanged inside it.
 
-3.2 ngspice control language
+4.2 ngspice control language
 ----------------------------
 
 In a ``.control`` block ``>`` redirects output, so comparisons use ``gt``.
 A measure that is expected to fail voids the run, so a crossing is measured
 only after a maximum shows that it exists.
+
+4.3 First slow cycle after the operating point
+----------------------------------------------
+
+The window gate's counter starts in a random state after the operating point,
+so the first slow cycle of a monitor bench can decide wrongly. Monitor benches
+leave that cycle out, and the calibrator ignores it through its settling cycles.
+
+4.4 Integration method
+----------------------
+
+Trapezoidal integration stopped with "timestep too small" on a detector unit, so
+the monitor benches use Gear integration.

@@ -96,3 +96,68 @@ yet says so.
      - Firing point placed with at least 10% of the slow period to spare, and
        the window fixed in fast periods.
      - ``top`` figure fire_margin_pct at every corner.
+
+2 Second review
+===============
+
+A second reading of the plan found six more cases. Each was run as the
+shortest simulation that would show it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The sampler can favour ones by tens of picoseconds of aperture, which
+       no row sees, because the monitor copies only the D stage's trip point.
+     - high
+     - The ``sampler`` bench sweeps the clock across rising and falling D
+       edges and prints the signed aperture asymmetry.
+     - ``sampler`` bench, which prints aperture_asym_ps. It reads -8.9 ps at
+       tt and up to 183 ps at the other corners, against the 3 ps budget, so
+       the case is open (sampler_aperture). No row holds the calibrated duty
+       plus the aperture yet.
+   * - R13
+     - The ripple bench recalibrated under the supply wave, so the search
+       cancelled the shift that a held code would show.
+     - high
+     - After the quiet calibration the code is held and the wave switched on,
+       then a second calibration runs under the wave. The larger shift is
+       reported.
+     - ``ripple`` bench (row supply_shift), figures shift_held_pct and
+       shift_recal_pct.
+   * - R14
+     - Four equal units cannot both stay quiet inside the window at 60% duty
+       and fire before the next slow edge.
+     - medium
+     - Unit 1 of each chain is its own cell (detector_first) with a charge
+       time over 0.6 of the window, and units 2 to 4 are short.
+     - ``window`` bench firing times, ``top`` figure fire_margin_pct. The
+       mismatch half of the case is open: row balance_error fails.
+   * - R15
+     - A strong leg 64 makes the 63 to 64 step about 0.34%, which no row
+       simulates under mismatch.
+     - medium
+     - Not built yet. A short bench over the major transitions with the
+       fixed mismatch seeds is planned.
+     - Listed as open (corrector_mismatch).
+   * - R16
+     - With RST_N high, EN rising starts the bias from zero, and four settling
+       cycles can fix a wrong top bit.
+     - high
+     - Six settling cycles, and a whole calibration from EN rising at every
+       corner.
+     - Rows enable_function and enable_residual (``top`` bench at
+       mode = 2).
+   * - R17
+     - The first random bit after an enable could be issued before jitter has
+       accumulated.
+     - medium
+     - The decimator's counter starts at CAL_DONE, and the first RND_VALID
+       comes 400 slow cycles later.
+     - Not built yet. The rule is in the decimator's open item.
