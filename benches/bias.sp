@@ -1,5 +1,4 @@
 * bias.sp  bias levels and supply current
-.include ../spice/wires.spice
 
 vdd  vdd 0 {vdd}
 ven  en_src 0 pwl(0 0 10n {vdd})

@@ -1,5 +1,4 @@
 * corrector.sp  corrector duty over all 256 codes
-.include ../spice/wires.spice
 
 * ----------------------------------------------------------------------------
 * Timing of the code sweep

@@ -1,5 +1,4 @@
 * osc.sp  fast and slow oscillators with their loads
-.include ../spice/wires.spice
 
 * ----------------------------------------------------------------------------
 * Supplies and reference

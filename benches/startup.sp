@@ -1,5 +1,4 @@
 * startup.sp  oscillator start after supply ramp and enable
-.include ../spice/wires.spice
 
 * ----------------------------------------------------------------------------
 * Supply ramp, reference and enable

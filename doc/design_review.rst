@@ -118,7 +118,8 @@ shortest simulation that would show it, where the part exists.
      - high
      - The ``sampler`` bench sweeps the clock across rising and falling D
        edges and prints the signed aperture asymmetry.
-     - ``sampler`` bench, which prints aperture_asym_ps. It reads -8.9 ps at
+     - ``sampler`` bench, which prints aperture_asym_ps. Its design runs
+       (``signoff sim`` at each corner, schematic) read -8.9 ps at
        tt and up to 183 ps at the other corners, against the 3 ps budget, so
        the case is open (sampler_aperture). No row holds the calibrated duty
        plus the aperture yet.

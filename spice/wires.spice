@@ -1,1 +1,0 @@
-* wires.spice  estimated wire loads between blocks

@@ -51,8 +51,8 @@ window is taken again, and the code is then held.
 ## 4 Results
 
 Every figure below comes from the schematic netlists (no layout is drawn yet) in
-run R1, a whole `signoff run signoff/mikro_toss.toml` started on 2026-12-22 at
-22:28 UTC. The monitor's 30 mismatch samples are at tt. Limits are the
+run R2, the whole `.ci/run` in a clean clone started on 2026-12-22 at 23:20 UTC.
+The monitor's 30 mismatch samples are at tt. Limits are the
 specification's, and rows marked open are listed with their reasons in
 `signoff/pending`.
 
@@ -65,18 +65,15 @@ specification's, and rows marked open are listed with their reasons in
 | power (uW)           | at most 400    | 304    |        |        |        |        | met   |
 | balance_nominal (%)  | at most 0.35   | 0.084  | 0.051  | 0.098  | 0.257  | 0.206  | met   |
 | balance_error (%)    | at most 0.35   | 1.33 (worst of 30) |  |  |  |        | open  |
-| corrector_low (%)    | at most 44     | 100 *  | 100 *  | 39.1   | 32.1   | 45.3   | open  |
-| corrector_high (%)   | at least 56    | 0 *    | 0 *    | 56.0   | 56.6   | 56.8   | open  |
-| corrector_step (%)   | at most 0.25   | 100 *  | 100 *  | 2.97   | 4.69   | 2.68   | open  |
+| corrector_low (%)    | at most 44     | 40.0   | 43.6   | 39.1   | 32.1   | 45.3   | open  |
+| corrector_high (%)   | at least 56    | 56.8   | 56.4   | 56.0   | 56.6   | 56.8   | met   |
+| corrector_step (%)   | at most 0.25   | 8.09   | 2.11   | 2.97   | 4.69   | 2.68   | open  |
 | supply_shift (%)     | at most 0.25   | 0.038  | 0.490  |        |        |        | open  |
 | startup (ns)         | at most 1000   | 126    | 152    | 117    | 140    | 129    | met   |
 | enable_function      | works = 1      | 1      | 1      | 1      | 1      | 0      | open  |
 | enable_residual (%)  | at most 0.5    | 0.100  | 0.002  | 0.063  | 0.149  | 0.322  | met   |
 | logic_bench          | 0 failures     | 0      |        |        |        |        | met   |
 | logic_reset          | 0 unknowns     | 0      |        |        |        |        | met   |
-
-\* One code of the 256-code sweep gave no duty reading, so the bench printed a
-failing figure in place of the range.
 
 The top bench's other figures from the same run are given in the following
 table. The capture margin is the time that WIN_H and WIN_L stay valid after a
@@ -110,7 +107,10 @@ signed off, so the project is not signed off while `signoff/pending` holds a row
 | `make test` | runs the Python tests and `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the packages, builds everything from source and calls
-`make test`. CI_TIME_PLACEHOLDER
+`make test`. Run R2 took 28.5 minutes on this machine's 8
+cores, with 155 CPU minutes in all. The longest single run is the ripple bench at
+ss (about 25 minutes). On a 2-core machine the same CPU time would take about 80
+minutes, which has not been measured.
 
 ## 6 Files
 
