@@ -9,7 +9,7 @@ mikro-toss design notes
 Each note records a design that failed in simulation, why it failed and what
 replaced it. Notes are grouped by block. Block figures come from `signoff sim`
 runs of that block's bench on the schematic during design on 2026-12-22, and
-whole-circuit figures from run R2 (README, section 4). Notes marked open
+whole-circuit figures from run R3 (README, section 4). Notes marked open
 describe failures that still stand in `signoff/pending`.
 
 1 Bias

@@ -44,14 +44,14 @@ def measure(waves, vdd):
     end = time[-1]
 
     # Cycles, code and flags
+    # A run whose CAL_DONE never rose counts one more cycle than it ran.
     if calibrated:
         done = done[0]
         figures["cal_cycles"] = int(np.sum((slow_edges > release) & (slow_edges <= done + 1e-9)))
-        final = code_at(waves, time, end, vdd)
     else:
         figures["cal_cycles"] = int(np.sum(slow_edges > release)) + 1
         done = end
-        final = code_at(waves, time, end, vdd)
+    final = code_at(waves, time, end, vdd)
     fault = level_at(time, vector(waves, "cal_fault"), end) > half
     figures["final_code"] = final
 

@@ -51,7 +51,7 @@ window is taken again, and the code is then held.
 ## 4 Results
 
 Every figure below comes from the schematic netlists (no layout is drawn yet) in
-run R2, the whole `.ci/run` in a clean clone started on 2026-12-22 at 23:20 UTC.
+run R3, the whole `.ci/run` in a clean clone started on 2026-12-22 at 23:50 UTC.
 The monitor's 30 mismatch samples are at tt. Limits are the
 specification's, and rows marked open are listed with their reasons in
 `signoff/pending`.
@@ -107,8 +107,8 @@ signed off, so the project is not signed off while `signoff/pending` holds a row
 | `make test` | runs the Python tests and `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the packages, builds everything from source and calls
-`make test`. Run R2 took 28.5 minutes on this machine's 8
-cores, with 155 CPU minutes in all. The longest single run is the ripple bench at
+`make test`. Run R3 took 31.0 minutes (1862 s) on this
+machine's 8 cores, with 168 CPU minutes in all. The longest single run is the ripple bench at
 ss (about 25 minutes). On a 2-core machine the same CPU time would take about 80
 minutes, which has not been measured.
 
