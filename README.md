@@ -89,6 +89,14 @@ margin is the share of the slow period left after the later chain fires.
 | fire_margin_pct         | 15.0   | 23.0   | 4.8    | 20.5   | -100   |
 | edge_ps                 | 48.7   | 63.7   | 44.0   | 62.7   | 58.8   |
 
+The balance bench runs one transient of eight slow cycles, whose start phases are
+spread over one fast period, and takes each flip point from the chains' measured
+lead, which is (2D - 1) times the window. The arbiter's decision is checked
+against the sign of every lead over 10 ps. A bisection of the input duty in each
+phase was not run, because it took about 6 CPU minutes a sample. The corrector
+bench loads the corrector with the sampler and three kit inverters in place of
+the monitor, whose 213 devices took the 256-code sweep far past its time budget.
+
 The model, the decimator, the calibrator's OpenROAD flow, the monitor's layout
 and the min-entropy stretch row are not built yet. Each stands in
 `signoff/pending`.
