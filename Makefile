@@ -7,8 +7,9 @@ CELLS     := bias fast_osc slow_osc corrector splitter window_gate detector_firs
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
 CONFIG    := signoff/mikro_toss.toml
 PYTHON    ?= python3
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cells rtl logic-bench main test pytest signoff clean
+.PHONY: all cells rtl layout layout-png logic-bench main test pytest signoff clean
 
 all: main
 
@@ -18,7 +19,7 @@ all: main
 
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-main: cells rtl
+main: cells rtl layout
 	signoff sim $(CONFIG) top --corner tt --out build/signoff/main
 
 test: pytest signoff
@@ -26,7 +27,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells rtl
+signoff: cells rtl layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # -----------------------------------------------------------------------------
@@ -43,6 +44,21 @@ build/cells/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Drawn monitor core
+# -----------------------------------------------------------------------------
+
+layout: build/layout/monitor_core.gds
+
+build/layout/monitor_core.gds: layout/monitor_core.tcl
+	@mkdir -p build/layout && rm -f $@
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "no layout written"; exit 1; }
+
+layout-png: build/layout/monitor_core.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< monitor_core doc/monitor_core.png
 
 # -----------------------------------------------------------------------------
 # Logic for d_cosim, and the calibrator's own bench

@@ -1,6 +1,8 @@
 * ripple.sp  calibrated duty under a supply square wave
 .include macro.spice
 
+* Run by scripts/ripple.py at mode 1 (held code) and mode 3 (calibration under
+* the wave), as two ngspice runs started together.
 .param mode=1
 
 * -----------------------------------------------------------------------------
@@ -16,7 +18,8 @@ rsup   wavy  vdd  0.5
 * Run
 * -----------------------------------------------------------------------------
 
-.tran 50p 12u
+.options klu
+.tran 50p 8u
 .control
 save v(xana.fast) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(cal_done) v(cal_fault) v(en) v(ripple_on) v(clk_slow) v(finished)

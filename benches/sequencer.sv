@@ -5,10 +5,10 @@
 `timescale 1ns / 1ps
 
 // Mode 0: release RST_N, calibrate, run ten slow cycles.
-// Mode 1: as mode 0, then switch the supply wave on at the held code, and
-// recalibrate under the wave after an enable toggle.
+// Mode 1: as mode 0, then switch the supply wave on at the held code.
 // Mode 2: RST_N high throughout, raise EN with the bias at zero, calibrate,
 // run ten slow cycles.
+// Mode 3: the supply wave on from the start, calibrate under it.
 module sequencer (
     input  logic slow,
     input  logic cal_done,
@@ -20,7 +20,7 @@ module sequencer (
 );
 
     localparam int RUN_CYCLES    = 10;
-    localparam int WINDOW_CYCLES = 16;
+    localparam int WINDOW_CYCLES = 8;
     localparam int TIMEOUT       = 64;
 
     // Waits for CAL_DONE, counting slow edges up to the time-out.
@@ -38,16 +38,16 @@ module sequencer (
     initial begin
         {rst_n, en} = 2'bxx;
         #1 {rst_n, en} = (mode == 2'd2) ? 2'b10 : 2'b01;
+        ripple_on = (mode == 2'd3);
         #299 {rst_n, en} = 2'b11;
         await_done();
 
         if (mode == 2'd1) begin
             repeat (WINDOW_CYCLES) @(posedge slow);
             ripple_on = 1'b1;
-            #700 en = 1'b0;
-            #200 en = 1'b1;
-            #1 await_done();
             repeat (WINDOW_CYCLES) @(posedge slow);
+        end else if (mode == 2'd3) begin
+            repeat (WINDOW_CYCLES + 1) @(posedge slow);
         end else begin
             repeat (RUN_CYCLES) @(posedge slow);
         end

@@ -14,6 +14,7 @@ rsup   sup   vdd  0.5
 * Run
 * -----------------------------------------------------------------------------
 
+.options klu
 .tran 50p 8u
 .control
 save v(vdd) i(vsup) v(clk_slow) v(xana.fast) v(xana.fast_raw) v(bit) v(win_h) v(win_l)

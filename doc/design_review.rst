@@ -162,3 +162,76 @@ shortest simulation that would show it, where the part exists.
      - The decimator's counter starts at CAL_DONE, and the first RND_VALID
        comes 400 slow cycles later.
      - Not built yet. The rule is in the decimator's open item.
+
+3 Review of the first circuit
+=============================
+
+The first whole circuit was reviewed by reading its netlists and benches and
+by short runs of its own benches at the corners and at three crossings. The
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The sampler's aperture asymmetry reads -8.9 ps at tt and up to 183 ps
+       at the other corners, which moves the probability of a one by up to
+       3.6% while residual_error reads met.
+     - high
+     - A regenerative sampler clocked by CLK alone whose decision is
+       symmetric in D.
+     - Row sampler_asymmetry (``sampler`` bench) at every corner.
+   * - R19
+     - An off corrector leg floats, so the duty settles over about 40 ns
+       after a code change and depends on the path (code 127 reads 52.76%
+       from below and 53.15% from above).
+     - high
+     - Every leg conducts in every cycle, steered into the ramp path or a
+       dump node, with decoupled leg biases.
+     - Rows corrector_step and corrector_settling (``corrector`` bench).
+   * - R20
+     - Corrector legs in weak inversion give a leg 7 error of about 2.4%
+       under mismatch, and legs of different widths shift apart at sf and fs.
+     - high
+     - Legs at an overdrive of at least 0.2 V from repeated unit instances.
+     - Row corrector_mismatch (``corrector_mismatch`` bench, 30 samples).
+   * - R21
+     - The two first units' own starvers and sense devices give a balance
+       point sigma of about 0.65%, so balance_error reads 1.33%.
+     - high
+     - One starver steered between the two first units inside the window,
+       and the remaining terms budgeted in the design notes.
+     - Row balance_error (``balance`` bench, 30 samples).
+   * - R22
+     - The chains fire after the next slow edge at fs, so windows give no
+       decision and function fails.
+     - high
+     - A shorter fixed part of the slow cycle and a narrower slow-ring spread.
+     - Row fire_margin on the ``top`` figure fire_margin_pct at every corner,
+       and the crossing runs.
+   * - R23
+     - The balance bench assumed the monitor's gain and accepted a request
+       after the next slow edge.
+     - medium
+     - Two input duties bracket the flip point at each start phase, and the
+       flip point is interpolated. A late request fails the run.
+     - ``balance`` bench (rows balance_error, balance_nominal,
+       monitor_balance).
+   * - R24
+     - A calibration under the supply wave at ss ends 0.49% of duty away from
+       a quiet one, while the held code moves by 0.0001%.
+     - medium
+     - Lower instantaneous supply sensitivity of the fast path's duty.
+     - Row supply_shift (``ripple`` bench) at tt and ss.
+   * - R25
+     - The ripple bench at ss took about 25 minutes, most of the CI time.
+     - medium
+     - No single run over 12 minutes and the whole CI within 30 minutes on
+       8 cores.
+     - README table of the CI time and its longest runs.

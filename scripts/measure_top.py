@@ -40,17 +40,13 @@ def measure(waves, vdd):
     release = float(releases.max())
     slow_edges = crossings(time, slow, half, 1)
     done = done[done > release]
-    calibrated = bool(len(done))
+    if not len(done):
+        raise WaveformError("CAL_DONE never rises after the release")
+    done = float(done[0])
     end = time[-1]
 
     # Cycles, code and flags
-    # A run whose CAL_DONE never rose counts one more cycle than it ran.
-    if calibrated:
-        done = done[0]
-        figures["cal_cycles"] = int(np.sum((slow_edges > release) & (slow_edges <= done + 1e-9)))
-    else:
-        figures["cal_cycles"] = int(np.sum(slow_edges > release)) + 1
-        done = end
+    figures["cal_cycles"] = int(np.sum((slow_edges > release) & (slow_edges <= done + 1e-9)))
     final = code_at(waves, time, end, vdd)
     fault = level_at(time, vector(waves, "cal_fault"), end) > half
     figures["final_code"] = final
@@ -65,10 +61,9 @@ def measure(waves, vdd):
     figures["slow_mhz"] = 1e-6 / slow_period
     figures["fast_mhz"] = 1e-6 / float(np.mean(np.diff(fast_after)))
 
-    if calibrated:
-        duty = duty_cycle(time, fast, half, after[0], DUTY_PERIODS)
-        figures["duty_pct"] = 100 * duty
-        figures["duty_error_pct"] = abs(100 * duty - 50)
+    duty = duty_cycle(time, fast, half, after[0], DUTY_PERIODS)
+    figures["duty_pct"] = 100 * duty
+    figures["duty_error_pct"] = abs(100 * duty - 50)
 
     # Supply power over whole slow cycles
     window = after[: POWER_CYCLES + 1]
@@ -136,7 +131,7 @@ def measure(waves, vdd):
         raise WaveformError("no whole edge at the sampler input")
     figures["edge_ps"] = 1e12 * float(edges.max())
 
-    works = calibrated and not fault and 1 <= final <= 254 and all(swings) and misses == 0 and checked > 0
+    works = not fault and 1 <= final <= 254 and all(swings) and misses == 0 and checked > 0
     figures["works"] = int(works)
     return figures
 

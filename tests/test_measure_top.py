@@ -21,7 +21,8 @@ RELEASE = 300e-9
 DONE = FIRST_EDGE + 32 * SLOW + 0.5e-9
 
 
-def run(duty=0.496, code=75, fault=False, current=100e-6, win_hold=4e-9, last_fire=40e-9, from_enable=False):
+def run(duty=0.496, code=75, fault=False, current=100e-6, win_hold=4e-9, fire_h=38e-9, fire_l=40e-9, from_enable=False,
+        done=DONE):
     time = np.arange(0, DONE + 10.5 * SLOW, 5e-12)
     fast = square(time, 4e-9, duty, VDD, edge=40e-12, delay=0.13e-9)
     slow = square(time, SLOW, 0.5, VDD, edge=60e-12, delay=FIRST_EDGE)
@@ -34,15 +35,14 @@ def run(duty=0.496, code=75, fault=False, current=100e-6, win_hold=4e-9, last_fi
     request_l = np.full_like(time, VDD)
     for edge in edges:
         win_l[(time > edge + 42e-9) & (time < edge + SLOW + win_hold)] = VDD
-        request_h[(time > edge + 5e-9) & (time > edge + 38e-9)] = 0
-        request_h[time > edge + SLOW + 5e-9] = VDD
-        request_l[(time > edge + last_fire) & (time < edge + SLOW + 5e-9)] = 0
+        request_h[(time > edge + fire_h) & (time < edge + SLOW + 5e-9)] = 0
+        request_l[(time > edge + fire_l) & (time < edge + SLOW + 5e-9)] = 0
     waves = {
         "time": time, "v(vdd)": np.full_like(time, VDD), "i(vsup)": np.full_like(time, -current),
         "v(clk_slow)": slow, "v(xana.fast)": fast, "v(xana.fast_raw)": fast, "v(bit)": bit,
         "v(win_h)": np.zeros_like(time), "v(win_l)": win_l,
         "v(xana.xmon.req_h)": request_h, "v(xana.xmon.req_l)": request_l,
-        "v(cal_done)": step(time, DONE, VDD), "v(cal_fault)": step(time, 0.5e-6, VDD) * fault,
+        "v(cal_done)": step(time, done, VDD), "v(cal_fault)": step(time, 0.5e-6, VDD) * fault,
         "v(rst_n_mon)": step(time, 1e-9 if from_enable else RELEASE, VDD),
         "v(en)": step(time, RELEASE if from_enable else 1e-9, VDD),
     }
@@ -90,7 +90,17 @@ def test_duty_error_has_no_sign():
 
 
 def test_later_firing_lowers_margin():
-    assert measure(run(last_fire=45e-9), VDD)["fire_margin_pct"] == pytest.approx(10, abs=0.2)
+    assert measure(run(fire_l=45e-9), VDD)["fire_margin_pct"] == pytest.approx(10, abs=0.2)
+
+
+def test_margin_follows_the_later_chain():
+    assert measure(run(fire_h=45e-9, fire_l=38e-9), VDD)["fire_margin_pct"] == pytest.approx(10, abs=0.2)
+    assert measure(run(fire_h=38e-9, fire_l=44e-9), VDD)["fire_margin_pct"] == pytest.approx(12, abs=0.2)
+
+
+def test_calibration_never_done_fails():
+    with pytest.raises(WaveformError):
+        measure(run(done=1.0), VDD)
 
 
 def test_firing_counts_from_the_first_voted_window():
