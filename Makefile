@@ -3,13 +3,14 @@
 # =============================================================================
 
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS     := bias fast_osc slow_osc corrector splitter window_gate detector_first detector_unit arbiter sampler
+CELLS     := bias fast_osc slow_osc corrector_core corrector_unit corrector_fine splitter window_gate \
+             window_starver detector_first detector_unit arbiter sampler
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
 CONFIG    := signoff/mikro_toss.toml
 PYTHON    ?= python3
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cells rtl layout layout-png logic-bench main test pytest signoff clean
+.PHONY: all cells rtl layout layout-png crossings logic-bench main test pytest signoff clean
 
 all: main
 
@@ -45,20 +46,24 @@ build/cells/%.spice: cells/%.sch
 clean:
 	rm -rf build
 
+# Block benches and the top bench at the range's crossings, outside CI
+crossings: cells rtl layout
+	$(PYTHON) scripts/crossings.py
+
 # -----------------------------------------------------------------------------
 # Drawn monitor core
 # -----------------------------------------------------------------------------
 
-layout: build/layout/monitor_core.gds
+layout: build/layout/monitor.gds
 
-build/layout/monitor_core.gds: layout/monitor_core.tcl
-	@mkdir -p build/layout && rm -f $@
+build/layout/monitor.gds: layout/monitor.tcl
+	@mkdir -p build/layout && rm -f $@ build/layout/bias.gds
 	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 \
 	    || { tail -20 build/layout/magic.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "no layout written"; exit 1; }
+	@test -s $@ -a -s build/layout/bias.gds || { tail -20 build/layout/magic.log; echo "no layout written"; exit 1; }
 
-layout-png: build/layout/monitor_core.gds
-	$(PYTHON_EXE) scripts/plot_layout.py $< monitor_core doc/monitor_core.png
+layout-png: build/layout/monitor.gds
+	$(PYTHON_EXE) scripts/plot_layout.py $< monitor doc/monitor.png
 
 # -----------------------------------------------------------------------------
 # Logic for d_cosim, and the calibrator's own bench

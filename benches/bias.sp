@@ -1,5 +1,5 @@
 * bias.sp  bias levels and supply current with the starver loads
-.include ../spice/monitor.spice
+.include ../spice/corrector.spice
 
 * -----------------------------------------------------------------------------
 * Supplies: the bias cell on its own source, every starved block on another

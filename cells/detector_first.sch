@@ -4,103 +4,103 @@ K {}
 V {}
 S {}
 E {}
-T {detector_first.sch  long first detector unit, steered charge} -400 -400 0 0 0.4 0.4 {}
+T {detector_first.sch  first detector unit, window charge and ungated finish} -400 -400 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=VBP}
-C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=PHASE}
-C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=XIN}
-C {devices/ipin.sym} -400 -100 0 0 {name=p6 lab=RST}
-C {devices/ipin.sym} -400 -60 0 0 {name=p7 lab=RST_N}
-C {devices/opin.sym} -300 -20 0 0 {name=p8 lab=OUT}
+C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=NODE}
+C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=FINISH_N}
+C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=RST}
+C {devices/ipin.sym} -400 -100 0 0 {name=p6 lab=RST_N}
+C {devices/opin.sym} -300 -60 0 0 {name=p7 lab=OUT}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 W=10 L=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-T {starver, about 2.3 uA; 80 um2 gives a current sigma near 0.8%, the largest that VBP can carry} 40 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MF W=3 L=4 nf=1 model=pfet_01v8 spiceprefix=X}
+T {finish current, fully on and long, so its matching is set by its area at a low gm/Id} 40 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}
-C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=VBP}
-C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=src}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=FINISH_N}
+C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=NODE}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 50 0 0 {name=M2 W=1 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-T {XIN switch; lvt so it conducts with its source near 0.4 V} 40 30 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 20 0 1 {name=l5 lab=src}
-C {devices/lab_pin.sym} -20 50 0 0 {name=l6 lab=XIN}
-C {devices/lab_pin.sym} 20 80 0 1 {name=l7 lab=arm}
-C {devices/lab_pin.sym} 20 50 0 1 {name=l8 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MC W=4 L=4 nf=1 model=pfet_01v8 spiceprefix=X}
+T {node capacitor, held in inversion over the whole ramp} 440 -120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 -130 0 1 {name=l5 lab=VDD}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l6 lab=NODE}
+C {devices/lab_pin.sym} 420 -70 0 1 {name=l7 lab=VDD}
+C {devices/lab_pin.sym} 420 -100 0 1 {name=l8 lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M3 W=1 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-T {phase switch into the node} 40 180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 170 0 1 {name=l9 lab=arm}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l10 lab=PHASE}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l11 lab=node}
-C {devices/lab_pin.sym} 20 200 0 1 {name=l12 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MR W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {clears the node from VDD within the half-period reset} 840 -120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 -130 0 1 {name=l9 lab=NODE}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=l10 lab=RST}
+C {devices/lab_pin.sym} 820 -70 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 820 -100 0 1 {name=l12 lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M4 W=1 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-T {dump switch, same size as M3 so the arm level barely moves} 340 180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 170 0 1 {name=l13 lab=arm}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l14 lab=phase_n}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l15 lab=VSS}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l16 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=MS W=10 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+T {sense device, sized for matching; it trips in moderate inversion} 1240 -120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 -130 0 1 {name=l13 lab=sense}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=l14 lab=NODE}
+C {devices/lab_pin.sym} 1220 -70 0 1 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 1220 -100 0 1 {name=l16 lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M5 W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-T {local phase inverter, minimum size} 640 -120 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 -130 0 1 {name=l17 lab=VDD}
-C {devices/lab_pin.sym} 580 -100 0 0 {name=l18 lab=PHASE}
-C {devices/lab_pin.sym} 620 -70 0 1 {name=l19 lab=phase_n}
-C {devices/lab_pin.sym} 620 -100 0 1 {name=l20 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MP W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+T {precharge of the sense drain} 40 80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l17 lab=VDD}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l18 lab=RST_N}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l19 lab=sense}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l20 lab=VDD}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 50 0 0 {name=M6 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-T {local phase inverter, minimum size} 640 30 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 20 0 1 {name=l21 lab=phase_n}
-C {devices/lab_pin.sym} 580 50 0 0 {name=l22 lab=PHASE}
-C {devices/lab_pin.sym} 620 80 0 1 {name=l23 lab=VSS}
-C {devices/lab_pin.sym} 620 50 0 1 {name=l24 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MK W=0.42 L=4 nf=1 model=pfet_01v8 spiceprefix=X}
+T {weak keeper against leakage at 125 C} 440 80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 70 0 1 {name=l21 lab=VDD}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l22 lab=fb}
+C {devices/lab_pin.sym} 420 130 0 1 {name=l23 lab=sense}
+C {devices/lab_pin.sym} 420 100 0 1 {name=l24 lab=VDD}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M7 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-T {clears the node within 1 ns at every corner} 340 380 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 370 0 1 {name=l25 lab=node}
-C {devices/lab_pin.sym} 280 400 0 0 {name=l26 lab=RST}
-C {devices/lab_pin.sym} 320 430 0 1 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 320 400 0 1 {name=l28 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MIP W=2 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+T {strong pull-up, so the inverter trips early in the fall of the sense drain} 840 80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 70 0 1 {name=l25 lab=VDD}
+C {devices/lab_pin.sym} 780 100 0 0 {name=l26 lab=sense}
+C {devices/lab_pin.sym} 820 130 0 1 {name=l27 lab=fb}
+C {devices/lab_pin.sym} 820 100 0 1 {name=l28 lab=VDD}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M8 W=2 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
-T {sense device; 4 um2 holds its threshold to 0.3% of the firing level} 40 380 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 370 0 1 {name=l29 lab=OUT}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l30 lab=node}
-C {devices/lab_pin.sym} 20 430 0 1 {name=l31 lab=VSS}
-C {devices/lab_pin.sym} 20 400 0 1 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MIN W=0.42 L=0.5 nf=1 model=nfet_01v8 spiceprefix=X}
+T {weak pull-down of the same inverter} 1240 80 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 70 0 1 {name=l29 lab=fb}
+C {devices/lab_pin.sym} 1180 100 0 0 {name=l30 lab=sense}
+C {devices/lab_pin.sym} 1220 130 0 1 {name=l31 lab=VSS}
+C {devices/lab_pin.sym} 1220 100 0 1 {name=l32 lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M10 W=1.65 L=1.65 nf=1 model=pfet_01v8 spiceprefix=X}
-T {node capacitor; a PMOS held in inversion stays linear up to the firing level, sized so the window charge is 0.7 of the firing charge} 340 -120 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 -130 0 1 {name=l33 lab=VDD}
-C {devices/lab_pin.sym} 280 -100 0 0 {name=l34 lab=node}
-C {devices/lab_pin.sym} 320 -70 0 1 {name=l35 lab=VDD}
-C {devices/lab_pin.sym} 320 -100 0 1 {name=l36 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MG W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {regenerative pull-down, so the decision snaps} 40 280 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l33 lab=sense}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=fb}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l35 lab=regen}
+C {devices/lab_pin.sym} 20 300 0 1 {name=l36 lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M9 W=0.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-T {precharge of OUT, small load on the next XIN} 40 -320 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 -330 0 1 {name=l37 lab=VDD}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l38 lab=RST_N}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l39 lab=OUT}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=l40 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MFR W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {clears the latch during reset against the strong pull-up, from any start state} 440 280 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 270 0 1 {name=l37 lab=fb}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l38 lab=RST}
+C {devices/lab_pin.sym} 420 330 0 1 {name=l39 lab=VSS}
+C {devices/lab_pin.sym} 420 300 0 1 {name=l40 lab=VSS}
 
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=M11 W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-T {keeper inverter, minimum size} 640 230 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 220 0 1 {name=l41 lab=VDD}
-C {devices/lab_pin.sym} 580 250 0 0 {name=l42 lab=OUT}
-C {devices/lab_pin.sym} 620 280 0 1 {name=l43 lab=out_n}
-C {devices/lab_pin.sym} 620 250 0 1 {name=l44 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MGR W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {keeps the pull-down off during the precharge} 840 280 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l41 lab=regen}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l42 lab=RST_N}
+C {devices/lab_pin.sym} 820 330 0 1 {name=l43 lab=VSS}
+C {devices/lab_pin.sym} 820 300 0 1 {name=l44 lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M12 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-T {keeper inverter, minimum size} 640 380 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l45 lab=out_n}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l46 lab=OUT}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l47 lab=VSS}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l48 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MOP W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+T {output driver, edge well under 1 ns into the next XIN} 1240 280 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1220 270 0 1 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l46 lab=fb}
+C {devices/lab_pin.sym} 1220 330 0 1 {name=l47 lab=OUT}
+C {devices/lab_pin.sym} 1220 300 0 1 {name=l48 lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M13 W=0.42 L=4 nf=1 model=pfet_01v8 spiceprefix=X}
-T {weak keeper; OUT holds until the sense current passes about 1 uA, so the next unit never starts on leakage} 340 -320 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 320 -330 0 1 {name=l49 lab=VDD}
-C {devices/lab_pin.sym} 280 -300 0 0 {name=l50 lab=out_n}
-C {devices/lab_pin.sym} 320 -270 0 1 {name=l51 lab=OUT}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=l52 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MON W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {output driver} 40 480 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 470 0 1 {name=l49 lab=OUT}
+C {devices/lab_pin.sym} -20 500 0 0 {name=l50 lab=fb}
+C {devices/lab_pin.sym} 20 530 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 20 500 0 1 {name=l52 lab=VSS}
+

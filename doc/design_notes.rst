@@ -121,7 +121,7 @@ output pulses were lost (1% steps). The base and unit currents were raised.
 Units 4 um wide put enough overlap capacitance on the unit-leg bias that leg
 switching kicked it by about 40 mV. The units are 0.5 um wide.
 
-3.8 Slow settling after a code change (open)
+3.8 Slow settling after a code change (replaced)
 --------------------------------------------
 
 After a code change the duty settles over about 40 ns (code 15 to 16 reads
@@ -136,14 +136,14 @@ that the code does not move, and the falling stage's precharge window shrinks as
 the rising delay grows. Both must change before the settling fix can be kept,
 so the first cut stays as it is.
 
-3.9 Leg thresholds at the cross corners (open)
+3.9 Leg thresholds at the cross corners (replaced)
 ----------------------------------------------
 
 The kit's corner threshold shift scales with a device's total width, so legs of
 different finger counts shift by 13 to 18 mV against each other at sf and fs.
 Repeated unit instances would remove it at about five times the CPU time.
 
-3.10 Sampler evaluate device
+3.10 Sampler evaluate device (replaced)
 ----------------------------
 
 With a 1 um clocked evaluate device the aperture asymmetry was 44 ps, because a
@@ -151,6 +151,82 @@ late rising D still discharged the first node. An 8 um evaluate device with a
 1.3 um device under it gives -8.9 ps at tt. At the other corners the falling
 aperture moves by over 100 ps, probably because the second stage resolves slowly
 without regeneration, so the result depends on when Q is read. This is open.
+
+3.11 Steered legs from unit instances
+-------------------------------------
+
+The corrector was rebuilt as a hand-written level (``spice/corrector.spice``)
+over three leaf cells. Every leg is a DC current source of repeated unit
+devices (pfet_01v8, W = 0.42 um, L = 5 um, about 200 nA at 0.23 V overdrive),
+steered at its drain into the ramp path or a dump node held by a copy of the
+ramp cascode. The two lowest legs are series stacks of four and two units, the
+next three are 1, 2 and 4 units, and the upper three bits select up to seven
+unary segments of eight units. The falling stage is a copy of the rising stage
+at a fixed leg of 4/3 of the base leg.
+
+3.12 Corrector bias failures
+----------------------------
+
+A plain diode for the unit-leg bias VBL (2.6 uA into about 1.3 pF of leg
+gates) read 0.886 V at 200 ns against 0.690 V final. A replica of six units
+against 0.9 of their current now switches a pull-down on until VBL is close.
+Fixed legs at L = 1 or 2 um carried 3.7 to 6.4 times a unit's current
+depending on overdrive, so they have their own bias VBF from copies of their
+own device. Quarter and half legs drawn by length read about 2 LSB low and are
+series stacks of units. A W = 2 um cascode left the legs out of saturation at
+code 255, so it is W = 10 um and the ramp path is parked on the dump node after
+the trip.
+
+3.13 Duty drift after a code change
+-----------------------------------
+
+After a code change the duty drifted for 11 to 22 ns. Ideal decoupling on the
+cascode bias VCP and on VBF cut it to 8.6 ns, and on VBL alone made it worse,
+so VCP and VBF were the cause. VCP now takes four mirror units into a 32-unit
+diode with about 1 pF, VBF seven units into four fixed-leg devices, and the
+dump path has its own keep-alive unit. At a 25 ps time step the per-period
+duty still wandered by 2 to 6 ps, which the settling figure read as drift, so
+settling is measured in its own bench at 10 ps (``corrector_settle``): 4.99 ns
+at tt, 5.61 ns at ff, 7.35 ns at ss and 6.55 ns at fs. Widening the reset
+devices to W = 3 um scattered the per-period duty by about 1% and was
+reverted. Attempts at corrector_settling: 11.7 to 22 ns (first steered
+design), 14.6 ns at tt (bias fix, 25 ps step), 7.35 ns worst (10 ps bench).
+This is open.
+
+3.14 Step and mismatch (open)
+-----------------------------
+
+The largest step reads 0.36% to 0.55% over the corners in the first steered
+design and 0.50% (tt) and 0.46% (ff) after the bias fix, with 56 to 79 falling
+steps a sweep. One LSB at low codes is about 0.17%, and the single-period duty
+at the sweep's 25 ps step carries about 0.1% of numerical noise. Under
+mismatch the largest major step reads 0.29% to 0.84% (30 samples, tt) and the
+transfer is not monotonic. The step at code 128 is 0.05% to 0.41%. The
+sampler's input load changes with its clock, which moves the corrector's
+output edges by 6 to 10 ps at every slow edge. Attempts at corrector_step:
+0.446% (narrow cascode), 0.363% (wide cascode, parked ramp), 0.500% (bias
+fix). Attempts at corrector_mismatch: 0.82% and 0.84% worst of 30. Both are
+open.
+
+3.15 Sampler as a track-and-hold comparator
+-------------------------------------------
+
+The sampler tracks D and a reference on matched switches while CLK is low, and
+a clocked comparator with a latch decides after CLK rises. The reference is one
+unit of the splitter's input stage with its input tied to its output, powered
+only while CLK is low, so the sampler decides at the monitor's trip point. A
+comparator fed straight from D gave +113.5 ps, because it averaged D over about
+300 ps. Standard-threshold switches gave +31.7 ps (tail kick and body effect),
+a latch as the hold node +20.5 ps, bottom-plate sampling -63.4 ps and an
+NMOS-only switch +9.1 ps. A four-unit stacked reference missed the splitter's
+trip point by up to 21 mV at sf. The held nodes lag a rising D through the
+NMOS and a falling D through the PMOS, and their strength ratio moves over the
+corners. With the PMOS opening about 26 ps before the NMOS, the asymmetry is
++1.2 ps (tt), +11.2 (ss), -4.3 (ff), +1.0 (sf) and -6.0 ps (fs), and 10.5 ps
+worst of 30 samples at tt. The switch alone with ideal 20 ps gate ramps stays
+within 2.5 ps at every corner, so the gate drive is the remaining cause.
+Attempts at sampler_asymmetry (worst corner): 29.1 ps, 24.1 ps, 76.2 ps,
+11.2 ps (kept), 14.8 ps and 14.2 ps. This is open.
 
 4 Monitor
 =========
@@ -209,14 +285,55 @@ L = 0.4 um.
 At ff the arbiter disagreed with leads of about 6 ps from its own offset. The
 balance bench requires agreement only for leads over 10 ps (0.025% of duty).
 
-4.9 Mismatch of the first unit
-------------------------------
+4.9 Mismatch of the first unit (replaced)
+----------------------------------------
 
 With an 80 um2 low-threshold starver, the 30-sample balance run reached 1.33%,
 because the starver's current sigma is about 0.8% at that area (matching
 constant near 10.9 mV um, gm/Id near 6.4 per volt at VBP). Meeting the 0.25%
 mismatch budget needs about 800 um2, or one steered starver shared by both
 chains inside the window. This is open.
+
+4.10 One window current for both chains
+---------------------------------------
+
+A single starver (pfet_01v8_lvt, W = 4 um, L = 1 um, 10 uA) is steered into
+chain H's or chain L's first node by the phases, and dumped while neither
+phase is active. NMOS switches cut both nodes off at DONE. Each first unit then
+finishes from its own current source (W = 3 um, L = 4 um) into a node capacitor
+and a 10 um by 2 um sense device, and a latched output fires in well under a
+nanosecond. Units 2 to 4 are eight-device logic stages. With PMOS steering
+alone, the splitter's skew left a 200 ps gap at the L-to-H change whose charge
+went to chain H (13% more charge a period), so the current is dumped between
+phases. The window end came about 75 ps before the matching start (49.68% at
+tt), so the end stack is L = 0.72 um. Units 2 to 4 stuck after reset until
+their node reset was W = 1 um, and the first unit stuck after the operating
+point at ss until its latch clear was W = 2 um.
+
+4.11 Window timing
+------------------
+
+DONE falls half a fast period before the reset, the reset lasts half a period
+and OPEN rises about 0.6 ns after a falling edge. The later request comes at
+36.1 ns (tt) to 40.6 ns (ss) of a 50 ns bench period, and the firing margin is
+18.8% to 32.0% in the balance bench.
+
+4.12 Balance point under mismatch (open)
+----------------------------------------
+
+The steered window current removed the starvers' mismatch, but the steering
+switches and the dump now set it. After each L-to-H gap the steering node sits
+at the dump level, and chain H pays back the difference through the switches'
+threshold mismatch (about 0.26% to 0.30% sigma of balance point). The other
+terms add to about 0.13% to 0.16% (sense threshold 0.095%, finish current
+0.10%, node capacitance 0.055%, kick at DONE 0.05%, later timing 0.03%).
+Attempts at balance_error, worst of 30 samples at tt: 0.887% (shared steered
+starver, kept), standard-threshold steering (tt improved, ss nominal 0.84%),
+separate windows per chain (nominal offset 0.23% to 0.62%), triode NMOS
+steering with delayed starts (1.47% worst of ten), a wide current limiter
+(0.44% sigma) and a steered finish current (0.945% worst of 30). This is open.
+Meeting it needs the steering term near 0.05%, for example double the window
+current and node capacitance together, or phases that never overlap.
 
 5 Whole circuit
 ===============
@@ -268,3 +385,109 @@ leave that cycle out, and the calibrator ignores it through its settling cycles.
 
 Trapezoidal integration stopped with "timestep too small" on a detector unit, so
 the monitor benches use Gear integration.
+
+6.5 Ripple bench time
+---------------------
+
+The ripple bench ran a quiet calibration, the held code under the wave and a
+second calibration under it in one transient, which took about 25 minutes at
+ss. It now starts two ngspice runs together from one command: the quiet
+calibration with the held code under the wave (mode 1), and a calibration with
+the wave on from reset (mode 3). The recalibrated shift compares the second
+run's duty under the wave with the first run's quiet duty. The two runs took
+7.9 minutes together at tt on the first-cut circuit. KLU is used for the
+whole-circuit decks, which was about 10% to 20% faster than the default solver
+in a 700 ns run at tt.
+
+6.6 A calibration that never ends
+---------------------------------
+
+The top measurement counted a run whose CAL_DONE never rose as one cycle longer
+than it ran, so a short run could still pass calibration_cycles. Such a run now
+fails its measurement.
+
+7 Layout
+========
+
+7.1 Layout style
+----------------
+
+The monitor and the bias cell are drawn by one Magic script. Each leaf cell is
+one row of single-finger devices, each run of PMOS in its own n-well, with
+sources and drains tied down to metal2 tracks below the row and gates up to
+tracks above it. Supply and reset tracks sit at the same heights in every
+cell, so the cells join by abutment. The units are placed H1 L1 H2 L2 H3 L3 H4 L4, so chain L is
+chain H moved by one unit and every link has a twin of equal length. The nets
+between cells run on metal4 rails above the row, reached by metal3 columns.
+The window gate, the splitter, the starver and the arbiter form a second row
+above the rails. The starver is centred between the two first nodes and the
+arbiter between the two requests, so the node wires and the request wires are
+mirror images.
+
+7.2 Latch-up spacing
+--------------------
+
+With one n-well tap at the left end of a cell, the far PMOS devices of the
+first unit lay more than 15 um from it (LU.3). Each cell now has an n-well tap
+at both ends of its PMOS group and a substrate tap at both ends of its NMOS
+group.
+
+7.3 Old cells reloaded
+----------------------
+
+Magic loaded the previous run's cells from the output folder, so the top cell
+kept its old instances beside the new ones. The script deletes the folder's
+cells before it draws.
+
+7.4 Bench cells that were not drawn
+-----------------------------------
+
+The monitor's own configuration first drew only the chains, the starver and
+the arbiter, but signoff measures no row whose bench holds a cell without a
+layout, and the balance bench needs the splitter, the window gate and the bias.
+The whole monitor and the bias cell are now drawn.
+
+7.5 Tracks across the whole cell
+--------------------------------
+
+With every local net on a metal2 track across the whole cell, the window gate's
+internal nets carried about 100 fF each and the fast input 82 fF. DONE then
+failed to rise in some cycles, and the whole circuit at tt ended at code 0 with
+850 uW. Each track now spans only its own terminals, tracks share a height
+where their spans leave room, a net crosses the row beside its first device,
+and the window gate is placed stage by stage with an n-well for each PMOS run.
+The window gate's nets dropped to at most 82 fF on its clock and 85 fF on DONE,
+the fast input to 30 fF, and the area from 38,300 to 23,400 um2.
+
+7.6 First nodes of unequal capacitance
+--------------------------------------
+
+With the starver's devices in schematic order, its node pins sat at opposite
+ends of the cell, and the first nodes carried 28.0 fF (chain H) and 30.7 fF
+(chain L) of wiring, a balance shift near 0.5%. The starver is now placed
+mirror-symmetric about its common current source, with each node pin at its
+steering switch. The first nodes carry 19.63 and 19.58 fF.
+
+7.7 Chain links across the row
+------------------------------
+
+The first arrangement mirrored the row about the starver (H4 L3 H2 L1, starver,
+H1 L2 H3 L4), which made the links cross the centre at growing lengths, up to
+about 140 um. Units 2 to 4 then drove 40 to 50 fF each, and chain links of one
+chain differed from their twins by up to 6 fF. With the chains moved by one
+unit, every link is about two units long and carries 19.3 to 19.7 fF, twins
+within 0.15 fF, except the first links (18.7 and 15.5 fF).
+
+7.8 Extracted monitor off balance (open)
+----------------------------------------
+
+With the extracted monitor in the balance bench at tt, chain H fired 2.1 ns
+before chain L at a 49.5% input duty, and the first nodes held 0.51 V (H) and
+0.40 V (L) when DONE rose. The splitter's phase outputs carry 28.6 fF (H) and
+33.8 fF (L) of wiring, and their edges moved by a few hundred picoseconds
+against the schematic, so the steered window current divides unequally. The
+reset also ends about 6.5 ns later than on the schematic, because RST and
+RST_N carry about 200 fF of wiring each, and the later request comes about
+44 ns after the slow edge of a 50 ns period. The models configuration still
+simulates the monitor's schematic until the splitter and the reset drive are
+sized for their drawn loads.

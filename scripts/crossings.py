@@ -34,20 +34,27 @@ def simulate(run, out_root):
     bench, corner, at = run
     tag = "_".join([bench, corner] + [f"{key}{value}" for key, value in at.items()])
     out = out_root / tag
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
     for key, value in at.items():
         command += ["--at", f"{key}={value}"]
     result = subprocess.run(command, capture_output=True, text=True)
     lines = [line for line in result.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
     figures = lines[0].split(":", 1)[1].strip() if lines else f"no figures (exit {result.returncode})"
     table = out / "spec" / "table.md"
-    rows = []
-    if table.is_file():
-        for line in table.read_text().splitlines()[2:]:
-            cells = [cell.strip() for cell in line.strip("|").split("|")]
-            if len(cells) == 8:
-                rows.append(f"{cells[0]} {cells[2]} {cells[7]}")
+    rows = table_rows(table.read_text()) if table.is_file() else ["no table"]
     return bench, corner, at, figures, rows
+
+
+def table_rows(text):
+    """Row, worst figure and state of each line of a signoff table."""
+    lines = text.splitlines()
+    if len(lines) < 2 or not lines[0].startswith("| Row |"):
+        return ["no table"]
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        rows.append(f"{cells[0]} {cells[2]} {cells[7]}" if len(cells) == 8 else f"unread line {line!r}")
+    return rows
 
 
 def main():
@@ -86,7 +93,7 @@ def main():
     failed = 0
     for bench, corner, at, figures, rows in results:
         condition = ", ".join(f"{key} {value}" for key, value in at.items()) or "as the corner"
-        failed += figures.startswith("no figures")
+        failed += figures.startswith("no figures") or any(row.startswith(("no table", "unread")) for row in rows)
         lines += [f"   * - {bench}", f"     - {corner}", f"     - {condition}",
                   f"     - {'; '.join(rows) or 'no row'}", f"     - {figures}"]
     Path(arguments.doc).write_text("\n".join(lines) + "\n")

@@ -16,6 +16,7 @@ DUTY_PERIODS = 32          # fast periods in the residual-duty window
 POWER_CYCLES = 8           # slow cycles in the power window
 LOGIC_CAPTURE_NS = 1.0     # clock insertion plus hold of the calibrator's registers
 FIRST_VOTED_CYCLE = 7      # slow cycles after release before the first window the search reads
+SAMPLER_APERTURE = 300e-12 # the sampler takes D up to about 190 ps after its clock edge (sampler bench, fs)
 CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
 
 
@@ -80,7 +81,8 @@ def measure(waves, vdd):
         wave = vector(waves, name)[steady]
         swings.append(wave.min() < 0.1 * vdd and wave.max() > 0.9 * vdd)
 
-    # Sampler: Q after each slow edge equals D at that edge
+    # Sampler: Q after each slow edge equals D at that edge. A slow edge with a
+    # fast edge inside the sampler's aperture is not checked.
     bit = vector(waves, "bit")
     misses = 0
     fast_falls = crossings(time, fast, half, -1)
@@ -88,7 +90,7 @@ def measure(waves, vdd):
     checked = 0
     for edge in after[:-1]:
         nearest = np.min(np.abs(fast_edges - edge)) if len(fast_edges) else np.inf
-        if nearest < 20e-12:
+        if nearest < SAMPLER_APERTURE:
             continue
         checked += 1
         d_level = level_at(time, fast, edge) > half

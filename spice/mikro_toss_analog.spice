@@ -2,7 +2,7 @@
 * mikro_toss_analog.spice  analog top of mikro-toss
 * =============================================================================
 
-.include monitor.spice
+.include corrector.spice
 
 .subckt mikro_toss_analog VDD VSS IBIAS EN CODE7 CODE6 CODE5 CODE4 CODE3 CODE2
 + CODE1 CODE0 CLK_SLOW BIT WIN_H WIN_L

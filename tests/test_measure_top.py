@@ -24,7 +24,7 @@ DONE = FIRST_EDGE + 32 * SLOW + 0.5e-9
 def run(duty=0.496, code=75, fault=False, current=100e-6, win_hold=4e-9, fire_h=38e-9, fire_l=40e-9, from_enable=False,
         done=DONE):
     time = np.arange(0, DONE + 10.5 * SLOW, 5e-12)
-    fast = square(time, 4e-9, duty, VDD, edge=40e-12, delay=0.13e-9)
+    fast = square(time, 4e-9, duty, VDD, edge=40e-12, delay=1.0e-9)
     slow = square(time, SLOW, 0.5, VDD, edge=60e-12, delay=FIRST_EDGE)
     edges = FIRST_EDGE + SLOW * np.arange(0, int(time[-1] / SLOW))
     bit = np.zeros_like(time)
@@ -135,3 +135,15 @@ def test_missing_vector_fails():
     del waves["v(xana.xmon.req_l)"]
     with pytest.raises(WaveformError):
         measure(waves, VDD)
+
+
+def test_edges_inside_the_aperture_are_not_checked():
+    waves = run()
+    time = waves["time"]
+    edges = FIRST_EDGE + SLOW * np.arange(0, int(time[-1] / SLOW))
+    late = edges[edges > DONE][2]
+    inside = (time > late - 100e-12) & (time < late + 150e-12)
+    waves["v(xana.fast)"][inside] = VDD - waves["v(xana.fast)"][inside]
+    figures = measure(waves, VDD)
+    assert figures["sampler_misses"] == 0
+    assert figures["works"] == 1

@@ -1,0 +1,120 @@
+* corrector_mismatch.sp  corrector steps at the major code transitions
+
+.include ../spice/corrector.spice
+
+* ----------------------------------------------------------------------------
+* Supplies, reference and enable
+* ----------------------------------------------------------------------------
+
+vdd      vdd      0  {vdd}
+iref     vdd      ibias  10u
+
+ven      en_src   0  pwl(0 0 5n 0 6n {vdd})
+ren      en_src   en_in  1k
+xen1     en_in    0 0 vdd vdd en_n   sky130_fd_sc_hd__inv_2
+xen2     en_n     0 0 vdd vdd en     sky130_fd_sc_hd__inv_2
+
+xbias    vdd 0 ibias en vbn vbp      bias
+xfast    vdd 0 en vbn vbp fast       fast_osc
+
+* ----------------------------------------------------------------------------
+* Code from the logic
+* ----------------------------------------------------------------------------
+
+* Codes 31, 32, 63, 64, 127, 128, 84, 85, 86 and 87 in turn, each lower code
+* of a pair held twice as long. Edges are 80 ps behind 1.5 kOhm.
+vc0      c0_src  0  pwl(0n {vdd} 300n {vdd} 300.08n 0 330n 0 330.08n {vdd} 390n {vdd} 390.08n 0 420n 0 420.08n {vdd} 480n {vdd} 480.08n 0 570n 0 570.08n {vdd} 600n {vdd} 600.08n 0 630n 0 630.08n {vdd})
+vc1      c1_src  0  pwl(0n {vdd} 300n {vdd} 300.08n 0 330n 0 330.08n {vdd} 390n {vdd} 390.08n 0 420n 0 420.08n {vdd} 480n {vdd} 480.08n 0 600n 0 600.08n {vdd})
+vc2      c2_src  0  pwl(0n {vdd} 300n {vdd} 300.08n 0 330n 0 330.08n {vdd} 390n {vdd} 390.08n 0 420n 0 420.08n {vdd} 480n {vdd} 480.08n 0 510n 0 510.08n {vdd})
+vc3      c3_src  0  pwl(0n {vdd} 300n {vdd} 300.08n 0 330n 0 330.08n {vdd} 390n {vdd} 390.08n 0 420n 0 420.08n {vdd} 480n {vdd} 480.08n 0)
+vc4      c4_src  0  pwl(0n {vdd} 300n {vdd} 300.08n 0 330n 0 330.08n {vdd} 390n {vdd} 390.08n 0 420n 0 420.08n {vdd} 480n {vdd} 480.08n 0 510n 0 510.08n {vdd})
+vc5      c5_src  0  pwl(0n 0 300n 0 300.08n {vdd} 390n {vdd} 390.08n 0 420n 0 420.08n {vdd} 480n {vdd} 480.08n 0)
+vc6      c6_src  0  pwl(0n 0 390n 0 390.08n {vdd} 480n {vdd} 480.08n 0 510n 0 510.08n {vdd})
+vc7      c7_src  0  pwl(0n 0 480n 0 480.08n {vdd} 510n {vdd} 510.08n 0)
+rc0      c0_src   c0  1.5k
+rc1      c1_src   c1  1.5k
+rc2      c2_src   c2  1.5k
+rc3      c3_src   c3  1.5k
+rc4      c4_src   c4  1.5k
+rc5      c5_src   c5  1.5k
+rc6      c6_src   c6  1.5k
+rc7      c7_src   c7  1.5k
+
+* ----------------------------------------------------------------------------
+* Corrector and its loads
+* ----------------------------------------------------------------------------
+
+xcor     vdd 0 vbn vbp fast c7 c6 c5 c4 c3 c2 c1 c0 out  corrector
+
+vslow    slow_src 0  pulse(0 {vdd} 20n 100p 100p 25n 50n)
+rslow    slow_src slow_in  1k
+xslow1   slow_in  0 0 vdd vdd slow_n  sky130_fd_sc_hd__inv_2
+xslow2   slow_n   0 0 vdd vdd slow    sky130_fd_sc_hd__inv_2
+xsam     vdd 0 out slow q            sampler
+xq       q        0 0 vdd vdd q_l    sky130_fd_sc_hd__inv_2
+
+rclose   0        closed  1k
+xsplit   vdd 0 out closed closed phase_h phase_l  splitter
+cph      phase_h  0  3f
+cpl      phase_l  0  3f
+cwire    out      0  8f
+
+.save v(out)
+.tran 25p 660n
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+* Each duty is the mean of the last two periods before its code ends.
+.control
+run
+meas tran top max v(out) from=100n to=300n > /dev/null
+let half = top/2
+compose ends values 300n 330n 390n 420n 480n 510n 570n 600n 630n 660n
+let duty = vector(10)
+let bad = 0
+let k = 0
+while k < 10
+  let t0 = ends[k] - 14n
+  let a0 = -1
+  let a1 = -1
+  let a2 = -1
+  let b0 = -1
+  let b1 = -1
+  meas tran a0 when v(out)=half rise=1 from=$&t0 > /dev/null
+  meas tran a1 when v(out)=half rise=2 from=$&t0 > /dev/null
+  meas tran a2 when v(out)=half rise=3 from=$&t0 > /dev/null
+  meas tran b0 when v(out)=half fall=1 from=$&a0 > /dev/null
+  meas tran b1 when v(out)=half fall=2 from=$&a0 > /dev/null
+  if (a0 > t0) and (a2 < ends[k]) and (b0 > a0) and (b1 > a1)
+    let duty[k] = 100*((b0 - a0) + (b1 - a1))/(a2 - a0)
+  else
+    let bad = bad + 1
+  end
+  let k = k + 1
+end
+
+compose steps values 0 0 0 0 0 0
+let steps[0] = duty[1] - duty[0]
+let steps[1] = duty[3] - duty[2]
+let steps[2] = duty[5] - duty[4]
+let steps[3] = duty[7] - duty[6]
+let steps[4] = duty[8] - duty[7]
+let steps[5] = duty[9] - duty[8]
+let mismatch_step_pct = vecmax(abs(steps))
+let min_step_pct = vecmin(steps)
+if bad > 0
+  let mismatch_step_pct = 100
+  let min_step_pct = -100
+end
+let step_128_pct = steps[2]
+let duty_85_pct = duty[7]
+
+echo "mismatch_step_pct = $&mismatch_step_pct"
+echo "min_step_pct = $&min_step_pct"
+echo "step_128_pct = $&step_128_pct"
+echo "duty_85_pct = $&duty_85_pct"
+.endc
+
+.end
