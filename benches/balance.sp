@@ -118,6 +118,9 @@ while pass < 3
         meas tran topen when v(xmon.open)=$&vh rise=1 from=$&ts
         meas tran tdone when v(xmon.done)=$&vh rise=1 from=$&tdown
         let window = tdone - topen
+        if (tdown lt ts) or (topen lt tdown) or (tdone lt topen) or (tdone gt tnext)
+          set failed = 1
+        end
       end
       let windows[index] = window
       if $failed = 0

@@ -338,22 +338,58 @@ current and node capacitance together, or phases that never overlap.
 5 Whole circuit
 ===============
 
-5.1 Late firing at fs (open)
-----------------------------
+5.1 Late firing at fs (fixed)
+-----------------------------
 
 At fs the slow period is 46 ns, against 10.9 fast periods, and the chains fire
 42 to 46 ns after the slow edge as the fast phase drifts. Twice in a calibration
 they fire after the next slow edge, so the window gives no decision, CAL_FAULT
 is set and function fails. The window and the reset take a fixed number of fast
 periods, so a lower fast/slow ratio at fs leaves less time to finish.
+The steered window current with its latched first unit (4.10, 4.11) fires
+the later chain 32.6 to 36.5 ns after the slow edge at tt, and the whole
+circuit calibrates at every corner in run R4, with a firing margin of 16.8%
+at fs.
 
-5.2 Calibration under the supply wave at ss (open)
---------------------------------------------------
+5.2 Calibration under the supply wave at ss (met, narrowly at tt)
+-----------------------------------------------------------------
 
 At ss a calibration under the 13 MHz supply wave ends at code 87 against 79 when
 quiet, 0.49% of duty away, while the held code moves by only 0.0001%. The wave
 is not synchronous with the windows, so it moves the monitor's decisions rather
 than the corrected duty.
+
+With the steered corrector and the ripple bench's calibration under the wave
+from reset, a 06:09 run of the ripple bench gives a held shift of 0.038% (tt)
+and 0.023% (ss), and a calibration under the wave ending at code 67 against 68
+when quiet at tt (0.184%) and at code 71 as when quiet at ss (0.018%). The
+corrector's duty still moves by 0.31% per 100 mV of supply at tt in the
+corrector bench, so the row is met with little margin at tt.
+
+5.3 Power (open)
+----------------
+
+Run R4 reads 409 uW at tt against 400 uW. The monitor's shared window current
+(10 uA) runs all the time and the monitor takes about 138 uW against 83 uW
+before, the steered corrector about 161 uW against a 90 uW budget, and the
+sampler's reference, powered while CLK is low, about 10 uW.
+
+5.4 A window not taken (open)
+-----------------------------
+
+At tt in run R4, one slow cycle after CAL_DONE (2224 ns) had no request from
+either chain, so fire_margin reads -100 there, while every window of the
+calibration decided. The window gate took no window in that cycle. The cause is
+not found yet.
+
+5.5 Sampler aperture in the function check
+------------------------------------------
+
+The top measurement compared Q with D at each slow edge and skipped a cycle
+only when a fast edge lay within 20 ps of it. The track-and-hold sampler takes D
+about 100 to 190 ps after its clock edge, so two cycles at tt counted as misses
+and works read 0. A cycle is now skipped when a fast edge lies within 300 ps of
+the slow edge.
 
 6 Benches
 =========

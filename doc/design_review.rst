@@ -213,8 +213,9 @@ findings are listed in the following table.
        decision and function fails.
      - high
      - A shorter fixed part of the slow cycle and a narrower slow-ring spread.
-     - Row fire_margin on the ``top`` figure fire_margin_pct at every corner,
-       and the crossing runs.
+     - Row fire_margin on the ``top`` figure fire_margin_pct at every corner.
+       The crossing runs have not been run yet, and the slow ring's spread is
+       not narrowed yet.
    * - R23
      - The balance bench assumed the monitor's gain and accepted a request
        after the next slow edge.
@@ -227,11 +228,17 @@ findings are listed in the following table.
      - A calibration under the supply wave at ss ends 0.49% of duty away from
        a quiet one, while the held code moves by 0.0001%.
      - medium
-     - Lower instantaneous supply sensitivity of the fast path's duty.
-     - Row supply_shift (``ripple`` bench) at tt and ss.
+     - Partly fixed. The corrector's two ramp stages are copies, which
+       cancelled the duty's supply sensitivity at tt and ss in the first
+       steered design (0.007% and 0.019% per 100 mV) but not after its bias
+       change (0.31% per 100 mV at tt). No filtered supply is built. The
+       row is met at tt (0.184%) and ss (0.023%).
+     - Row supply_shift (``ripple`` bench) at tt and ss, with a calibration
+       under the wave from reset.
    * - R25
      - The ripple bench at ss took about 25 minutes, most of the CI time.
      - medium
-     - No single run over 12 minutes and the whole CI within 30 minutes on
-       8 cores.
+     - The ripple bench runs its two calibrations as two simulations side by
+       side. The whole-circuit benches still take more than 12 minutes, so the
+       case is open.
      - README table of the CI time and its longest runs.
