@@ -51,7 +51,7 @@ crossings: cells rtl layout
 	$(PYTHON) scripts/crossings.py
 
 # -----------------------------------------------------------------------------
-# Drawn monitor core
+# Drawn monitor and bias cell
 # -----------------------------------------------------------------------------
 
 layout: build/layout/monitor.gds
