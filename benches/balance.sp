@@ -50,13 +50,16 @@ xll    win_l 0 0 vdd vdd win_l_b sky130_fd_sc_hd__inv_1
 * point of every start phase
 * -----------------------------------------------------------------------------
 
-let duty_src = vector(3)
-let duty_mon = vector(3)
-let ran = vector(3)
+* vector(n) counts 0 to n-1, so every result starts from zero, and each
+* decision marks its slot in filled
+let duty_src = 0*vector(3)
+let duty_mon = 0*vector(3)
+let ran = 0*vector(3)
 let ran[0] = 1
-let lead = vector(24)
-let fire = vector(24)
-let windows = vector(24)
+let lead = 0*vector(24)
+let fire = 0*vector(24)
+let windows = 0*vector(24)
+let filled = 0*vector(24)
 set failed = 0
 set disagree = 0
 let slow_period = 0
@@ -145,6 +148,7 @@ while pass < 3
         meas tran th when v(xmon.req_h)=$&vh fall=1 from=$&tdone
         meas tran tl when v(xmon.req_l)=$&vh fall=1 from=$&tdone
         let lead[index] = tl - th
+        let filled[index] = 1
         let fire[index] = th - ts
         if tl gt th
           let fire[index] = tl - ts
@@ -218,8 +222,9 @@ end
 * Flip point of each start phase, interpolated between two bracketing runs
 * -----------------------------------------------------------------------------
 
-let flip = vector(8)
+let flip = 0*vector(8)
 set bracketed = 1
+set missing = 0
 let k = 0
 while k < 8
   let first = lead[k]
@@ -229,6 +234,9 @@ while k < 8
   end
   let second = lead[other*8 + k]
   let flip[k] = 0
+  if (filled[k] lt 0.5) or (filled[other*8 + k] lt 0.5)
+    set missing = 1
+  end
   if first*second gt 0
     set bracketed = 0
   end
@@ -255,6 +263,9 @@ end
 if $bracketed = 0
   let error_pct = 99
 end
+if $missing = 1
+  let error_pct = 99
+end
 let k = 0
 while k < 8
   let flip_k = flip[k]
@@ -270,6 +281,7 @@ let duty_c = duty_mon[2]*100
 echo "duties at the monitor $&duty_a, $&duty_b and $&duty_c %"
 echo "bracketed = $bracketed"
 echo "disagree = $disagree"
+echo "missing = $missing"
 echo "window_ns = $&window_ns"
 echo "slow_period_ns = $&slow_period_ns"
 echo "duty_in_pct = $&duty_in_pct"

@@ -14,23 +14,34 @@ ren      en_src   en_in  1k
 xen1     en_in    0 0 vdd vdd en_n   sky130_fd_sc_hd__inv_2
 xen2     en_n     0 0 vdd vdd en     sky130_fd_sc_hd__inv_2
 
-xbias    vdd 0 ibias en vbn vbp      bias
-xfast    vdd 0 en vbn vbp fast       fast_osc
+* The bias cell is enabled at the operating point, so code 31 is held for
+* 120 ns only.
+xbias    vdd 0 ibias vdd vbn vbp     bias
+xfast    vdd 0 en vbn vbp ring       fast_osc
+
+* The ring drives the corrector in a first short run, which measures its
+* period, duty and edges. The code run then uses a pulse source with those
+* figures, so the ring's cycle-to-cycle numerical jitter does not reach the
+* steps.
+rring    ring     fast  1m
+vpulse   pulse_src 0  pulse(0 {vdd} 0 50p 50p 2n 4n)
+rpulse   pulse_src fast  1g
 
 * ----------------------------------------------------------------------------
 * Code from the logic
 * ----------------------------------------------------------------------------
 
-* Codes 31, 32, 63, 64, 127, 128, 84, 85, 86 and 87 in turn, each lower code
-* of a pair held twice as long. Edges are 80 ps behind 1.5 kOhm.
-vc0      c0_src  0  pwl(0n {vdd} 300n {vdd} 300.08n 0 330n 0 330.08n {vdd} 390n {vdd} 390.08n 0 420n 0 420.08n {vdd} 480n {vdd} 480.08n 0 570n 0 570.08n {vdd} 600n {vdd} 600.08n 0 630n 0 630.08n {vdd})
-vc1      c1_src  0  pwl(0n {vdd} 300n {vdd} 300.08n 0 330n 0 330.08n {vdd} 390n {vdd} 390.08n 0 420n 0 420.08n {vdd} 480n {vdd} 480.08n 0 600n 0 600.08n {vdd})
-vc2      c2_src  0  pwl(0n {vdd} 300n {vdd} 300.08n 0 330n 0 330.08n {vdd} 390n {vdd} 390.08n 0 420n 0 420.08n {vdd} 480n {vdd} 480.08n 0 510n 0 510.08n {vdd})
-vc3      c3_src  0  pwl(0n {vdd} 300n {vdd} 300.08n 0 330n 0 330.08n {vdd} 390n {vdd} 390.08n 0 420n 0 420.08n {vdd} 480n {vdd} 480.08n 0)
-vc4      c4_src  0  pwl(0n {vdd} 300n {vdd} 300.08n 0 330n 0 330.08n {vdd} 390n {vdd} 390.08n 0 420n 0 420.08n {vdd} 480n {vdd} 480.08n 0 510n 0 510.08n {vdd})
-vc5      c5_src  0  pwl(0n 0 300n 0 300.08n {vdd} 390n {vdd} 390.08n 0 420n 0 420.08n {vdd} 480n {vdd} 480.08n 0)
-vc6      c6_src  0  pwl(0n 0 390n 0 390.08n {vdd} 480n {vdd} 480.08n 0 510n 0 510.08n {vdd})
-vc7      c7_src  0  pwl(0n 0 480n 0 480.08n {vdd} 510n {vdd} 510.08n 0)
+* Codes 31, 32, 63, 64, 127, 128, 84, 85, 86 and 87 in turn. A code reached
+* by a large jump is held 30 ns and its neighbour 24 ns, so both are read at
+* least 10 ns after their edge. Edges are 80 ps behind 1.5 kOhm.
+vc0      c0_src  0  pwl(0n {vdd} 120n {vdd} 120.08n 0 144n 0 144.08n {vdd} 174n {vdd} 174.08n 0 198n 0 198.08n {vdd} 228n {vdd} 228.08n 0 282n 0 282.08n {vdd} 306n {vdd} 306.08n 0 330n 0 330.08n {vdd})
+vc1      c1_src  0  pwl(0n {vdd} 120n {vdd} 120.08n 0 144n 0 144.08n {vdd} 174n {vdd} 174.08n 0 198n 0 198.08n {vdd} 228n {vdd} 228.08n 0 306n 0 306.08n {vdd})
+vc2      c2_src  0  pwl(0n {vdd} 120n {vdd} 120.08n 0 144n 0 144.08n {vdd} 174n {vdd} 174.08n 0 198n 0 198.08n {vdd} 228n {vdd} 228.08n 0 252n 0 252.08n {vdd})
+vc3      c3_src  0  pwl(0n {vdd} 120n {vdd} 120.08n 0 144n 0 144.08n {vdd} 174n {vdd} 174.08n 0 198n 0 198.08n {vdd} 228n {vdd} 228.08n 0)
+vc4      c4_src  0  pwl(0n {vdd} 120n {vdd} 120.08n 0 144n 0 144.08n {vdd} 174n {vdd} 174.08n 0 198n 0 198.08n {vdd} 228n {vdd} 228.08n 0 252n 0 252.08n {vdd})
+vc5      c5_src  0  pwl(0n 0 120n 0 120.08n {vdd} 174n {vdd} 174.08n 0 198n 0 198.08n {vdd} 228n {vdd} 228.08n 0)
+vc6      c6_src  0  pwl(0n 0 174n 0 174.08n {vdd} 228n {vdd} 228.08n 0 252n 0 252.08n {vdd})
+vc7      c7_src  0  pwl(0n 0 228n 0 228.08n {vdd} 252n {vdd} 252.08n 0)
 rc0      c0_src   c0  1.5k
 rc1      c1_src   c1  1.5k
 rc2      c2_src   c2  1.5k
@@ -46,8 +57,8 @@ rc7      c7_src   c7  1.5k
 
 xcor     vdd 0 vbn vbp fast c7 c6 c5 c4 c3 c2 c1 c0 out  corrector
 
-vslow    slow_src 0  pulse(0 {vdd} 20n 100p 100p 25n 50n)
-rslow    slow_src slow_in  1k
+* sampler held in its tracking phase, as in the code sweep
+rslow    0        slow_in  1k
 xslow1   slow_in  0 0 vdd vdd slow_n  sky130_fd_sc_hd__inv_2
 xslow2   slow_n   0 0 vdd vdd slow    sky130_fd_sc_hd__inv_2
 xsam     vdd 0 out slow q            sampler
@@ -59,8 +70,7 @@ cph      phase_h  0  3f
 cpl      phase_l  0  3f
 cwire    out      0  8f
 
-.save v(out)
-.tran 25p 660n
+.options klu
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -68,10 +78,34 @@ cwire    out      0  8f
 
 * Each duty is the mean of the last two periods before its code ends.
 .control
-run
-meas tran top max v(out) from=100n to=300n > /dev/null
+save v(fast) v(vdd)
+tran 25p 120n
+meas tran vt avg v(vdd) from=40n to=120n > /dev/null
+let lo = 0.1*vt
+let mid = 0.5*vt
+let hi = 0.9*vt
+meas tran ra when v(fast)=mid rise=1 from=50n > /dev/null
+meas tran rb when v(fast)=mid rise=9 from=50n > /dev/null
+meas tran fa when v(fast)=mid fall=1 from=$&ra > /dev/null
+let ta = ra - 150p
+let tb = fa - 150p
+meas tran ua when v(fast)=lo rise=1 from=$&ta > /dev/null
+meas tran ub when v(fast)=hi rise=1 from=$&ta > /dev/null
+meas tran wa when v(fast)=hi fall=1 from=$&tb > /dev/null
+meas tran wb when v(fast)=lo fall=1 from=$&tb > /dev/null
+let per = (rb - ra)/8
+let trise = (ub - ua)/0.8
+let tfall = (wb - wa)/0.8
+let width = fa - ra - (trise + tfall)/2
+alter @vpulse[pulse] = [ 0 $&vt 0 $&trise $&tfall $&width $&per ]
+alter rring = 1e9
+alter rpulse = 1e-3
+alter @ven[pwl] = [ 0 0 1u 0 ]
+save v(out)
+tran 25p 354n
+meas tran top max v(out) from=20n to=120n > /dev/null
 let half = top/2
-compose ends values 300n 330n 390n 420n 480n 510n 570n 600n 630n 660n
+compose ends values 120n 144n 174n 198n 228n 252n 282n 306n 330n 354n
 let duty = vector(10)
 let bad = 0
 let k = 0

@@ -6,10 +6,14 @@
 * Timing
 * ----------------------------------------------------------------------------
 
-* Code 255 is held while the leg biases settle. From first on, the code
-* changes every 50 ns, 2 ns after a slow clock rising edge as the calibrator
-* gives it: 31, 32, 31, 63, 64, 127, 128, 127, 191 and 192.
-.param first  = 372n
+* The bias cell is enabled at the operating point, so the biases start
+* settled and code 255 is held for 150 ns only. From 152 ns on, the code
+* changes every 30 ns, 2 ns after a slow clock rising edge as the
+* calibrator gives it: 31, 32, 31, 63, 64, 127, 128, 127, 191 and 192. The
+* slow clock stays high for 25 ns of its 30 ns period, so every change sees
+* the same slow edges as in a 50 ns cycle, the rising one 2 ns before it and
+* the falling one 23 ns after it.
+.options klu
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and enable
@@ -23,46 +27,52 @@ ren      en_src   en_in  1k
 xen1     en_in    0 0 vdd vdd en_n   sky130_fd_sc_hd__inv_2
 xen2     en_n     0 0 vdd vdd en     sky130_fd_sc_hd__inv_2
 
-xbias    vdd 0 ibias en vbn vbp      bias
-xfast    vdd 0 en vbn vbp fast       fast_osc
+xbias    vdd 0 ibias vdd vbn vbp     bias
+xfast    vdd 0 en vbn vbp ring       fast_osc
+
+* The ring drives the corrector in a first short run, which measures its
+* period, duty and edges. The settling run then uses a pulse source with
+* those figures, so a settled duty repeats exactly from period to period and
+* the ring's cycle-to-cycle numerical jitter does not read as settling.
+rring    ring     fast  1m
+vpulse   pulse_src 0  pulse(0 {vdd} 0 50p 50p 2n 4n)
+rpulse   pulse_src fast  1g
 
 * ----------------------------------------------------------------------------
 * Code from the logic
 * ----------------------------------------------------------------------------
 
 * Every bit has 80 ps edges and a 1.5 kOhm source.
-vc0      c0_src  0  pwl(0n {vdd} 422n {vdd} 422.08n 0
-+ 472n 0 472.08n {vdd} 572n {vdd} 572.08n 0
-+ 622n 0 622.08n {vdd} 672n {vdd} 672.08n 0
-+ 722n 0 722.08n {vdd} 822n {vdd} 822.08n 0 )
-vc1      c1_src  0  pwl(0n {vdd} 422n {vdd} 422.08n 0
-+ 472n 0 472.08n {vdd} 572n {vdd} 572.08n 0
-+ 622n 0 622.08n {vdd} 672n {vdd} 672.08n 0
-+ 722n 0 722.08n {vdd} 822n {vdd} 822.08n 0 )
-vc2      c2_src  0  pwl(0n {vdd} 422n {vdd} 422.08n 0
-+ 472n 0 472.08n {vdd} 572n {vdd} 572.08n 0
-+ 622n 0 622.08n {vdd} 672n {vdd} 672.08n 0
-+ 722n 0 722.08n {vdd} 822n {vdd} 822.08n 0 )
-vc3      c3_src  0  pwl(0n {vdd} 422n {vdd} 422.08n 0
-+ 472n 0 472.08n {vdd} 572n {vdd} 572.08n 0
-+ 622n 0 622.08n {vdd} 672n {vdd} 672.08n 0
-+ 722n 0 722.08n {vdd} 822n {vdd} 822.08n 0 )
-vc4      c4_src  0  pwl(0n {vdd} 422n {vdd} 422.08n 0
-+ 472n 0 472.08n {vdd} 572n {vdd} 572.08n 0
-+ 622n 0 622.08n {vdd} 672n {vdd} 672.08n 0
-+ 722n 0 722.08n {vdd} 822n {vdd} 822.08n 0 )
-vc5      c5_src  0  pwl(0n {vdd} 372n {vdd} 372.08n 0
-+ 422n 0 422.08n {vdd} 472n {vdd} 472.08n 0
-+ 522n 0 522.08n {vdd} 572n {vdd} 572.08n 0
-+ 622n 0 622.08n {vdd} 672n {vdd} 672.08n 0
-+ 722n 0 722.08n {vdd} 822n {vdd} 822.08n 0 )
-vc6      c6_src  0  pwl(0n {vdd} 372n {vdd} 372.08n 0
-+ 572n 0 572.08n {vdd} 672n {vdd} 672.08n 0
-+ 722n 0 722.08n {vdd} 772n {vdd} 772.08n 0
-+ 822n 0 822.08n {vdd} 872n {vdd} 872.08n 0 )
-vc7      c7_src  0  pwl(0n {vdd} 372n {vdd} 372.08n 0
-+ 672n 0 672.08n {vdd} 722n {vdd} 722.08n 0
-+ 772n 0 772.08n {vdd} )
+vc0      c0_src  0  pwl(0n {vdd} 182n {vdd} 182.08n 0 212n 0 212.08n {vdd}
++ 272n {vdd} 272.08n 0 302n 0 302.08n {vdd}
++ 332n {vdd} 332.08n 0 362n 0 362.08n {vdd}
++ 422n {vdd} 422.08n 0 )
+vc1      c1_src  0  pwl(0n {vdd} 182n {vdd} 182.08n 0 212n 0 212.08n {vdd}
++ 272n {vdd} 272.08n 0 302n 0 302.08n {vdd}
++ 332n {vdd} 332.08n 0 362n 0 362.08n {vdd}
++ 422n {vdd} 422.08n 0 )
+vc2      c2_src  0  pwl(0n {vdd} 182n {vdd} 182.08n 0 212n 0 212.08n {vdd}
++ 272n {vdd} 272.08n 0 302n 0 302.08n {vdd}
++ 332n {vdd} 332.08n 0 362n 0 362.08n {vdd}
++ 422n {vdd} 422.08n 0 )
+vc3      c3_src  0  pwl(0n {vdd} 182n {vdd} 182.08n 0 212n 0 212.08n {vdd}
++ 272n {vdd} 272.08n 0 302n 0 302.08n {vdd}
++ 332n {vdd} 332.08n 0 362n 0 362.08n {vdd}
++ 422n {vdd} 422.08n 0 )
+vc4      c4_src  0  pwl(0n {vdd} 182n {vdd} 182.08n 0 212n 0 212.08n {vdd}
++ 272n {vdd} 272.08n 0 302n 0 302.08n {vdd}
++ 332n {vdd} 332.08n 0 362n 0 362.08n {vdd}
++ 422n {vdd} 422.08n 0 )
+vc5      c5_src  0  pwl(0n {vdd} 152n {vdd} 152.08n 0 182n 0 182.08n {vdd}
++ 212n {vdd} 212.08n 0 242n 0 242.08n {vdd}
++ 272n {vdd} 272.08n 0 302n 0 302.08n {vdd}
++ 332n {vdd} 332.08n 0 362n 0 362.08n {vdd}
++ 422n {vdd} 422.08n 0 )
+vc6      c6_src  0  pwl(0n {vdd} 152n {vdd} 152.08n 0 272n 0 272.08n {vdd}
++ 332n {vdd} 332.08n 0 362n 0 362.08n {vdd}
++ 392n {vdd} 392.08n 0 422n 0 422.08n {vdd} )
+vc7      c7_src  0  pwl(0n {vdd} 152n {vdd} 152.08n 0 332n 0 332.08n {vdd}
++ 362n {vdd} 362.08n 0 392n 0 392.08n {vdd} )
 rc0      c0_src   c0  1.5k
 rc1      c1_src   c1  1.5k
 rc2      c2_src   c2  1.5k
@@ -79,7 +89,7 @@ rc7      c7_src   c7  1.5k
 xcor     vdd 0 vbn vbp fast c7 c6 c5 c4 c3 c2 c1 c0 out  corrector
 
 * sampler on a 20 MHz clock
-vslow    slow_src 0  pulse(0 {vdd} 20n 100p 100p 25n 50n)
+vslow    slow_src 0  pulse(0 {vdd} 0n 100p 100p 25n 30n)
 rslow    slow_src slow_in  1k
 xslow1   slow_in  0 0 vdd vdd slow_n  sky130_fd_sc_hd__inv_2
 xslow2   slow_n   0 0 vdd vdd slow    sky130_fd_sc_hd__inv_2
@@ -93,11 +103,6 @@ cph      phase_h  0  3f
 cpl      phase_l  0  3f
 cwire    out      0  8f
 
-* A 25 ps step leaves a few picoseconds of numerical drift in the per-period
-* edges, which reads as a slow settling tail, so this bench runs at 10 ps.
-.save v(out)
-.tran 10p {first+500n}
-
 * ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
@@ -106,14 +111,39 @@ cwire    out      0  8f
 * periods before the slow clock falls 23 ns later. A failed measurement gives
 * a failing figure.
 .control
-run
+save v(fast) v(vdd)
+tran 25p 120n
+meas tran vt avg v(vdd) from=40n to=120n > /dev/null
+let lo = 0.1*vt
+let mid = 0.5*vt
+let hi = 0.9*vt
+meas tran ra when v(fast)=mid rise=1 from=50n > /dev/null
+meas tran rb when v(fast)=mid rise=9 from=50n > /dev/null
+meas tran fa when v(fast)=mid fall=1 from=$&ra > /dev/null
+let ta = ra - 150p
+let tb = fa - 150p
+meas tran ua when v(fast)=lo rise=1 from=$&ta > /dev/null
+meas tran ub when v(fast)=hi rise=1 from=$&ta > /dev/null
+meas tran wa when v(fast)=hi fall=1 from=$&tb > /dev/null
+meas tran wb when v(fast)=lo fall=1 from=$&tb > /dev/null
+let per = (rb - ra)/8
+let trise = (ub - ua)/0.8
+let tfall = (wb - wa)/0.8
+let width = fa - ra - (trise + tfall)/2
+echo "pulse: period $&per, width $&width, rise $&trise, fall $&tfall"
+alter @vpulse[pulse] = [ 0 $&vt 0 $&trise $&tfall $&width $&per ]
+alter rring = 1e9
+alter rpulse = 1e-3
+alter @ven[pwl] = [ 0 0 1u 0 ]
+save v(out)
+tran 25p 452n
 meas tran top max v(out) from=100n to=300n > /dev/null
 let half = top/2
-let first = 372n
+let first = 152n
 let settle_ns = 0
 let n = 0
 while n < 10
-  let tc = first + n*50n
+  let tc = first + n*30n
   let tlim = tc + 23n
   let per = vector(8)
   let tper = vector(8)

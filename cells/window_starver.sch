@@ -64,15 +64,15 @@ C {devices/lab_pin.sym} 780 100 0 0 {name=l26 lab=PHASE_L}
 C {devices/lab_pin.sym} 820 130 0 1 {name=l27 lab=dump_n}
 C {devices/lab_pin.sym} 820 100 0 1 {name=l28 lab=VDD}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MDN1 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-T {minimum size} 1240 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=MDN1 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {dump pull-down; DUMP_N must fall within the L-to-H gap against its drawn wire} 1240 80 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 70 0 1 {name=l29 lab=dump_n}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l30 lab=PHASE_H}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l31 lab=dn}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l32 lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MDN2 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-T {minimum size} 40 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MDN2 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {same as MDN1 in the series stack} 40 280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l33 lab=dn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l34 lab=PHASE_L}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l35 lab=VSS}

@@ -226,7 +226,65 @@ corners. With the PMOS opening about 26 ps before the NMOS, the asymmetry is
 worst of 30 samples at tt. The switch alone with ideal 20 ps gate ramps stays
 within 2.5 ps at every corner, so the gate drive is the remaining cause.
 Attempts at sampler_asymmetry (worst corner): 29.1 ps, 24.1 ps, 76.2 ps,
-11.2 ps (kept), 14.8 ps and 14.2 ps. This is open.
+11.2 ps, 14.8 ps and 14.2 ps.
+
+D couples into the switch gates through the switch channels, and moved the gate
+edges by 4 to 25 ps with its direction (the old inverter on tg rose to 1.87 V
+at ss). A falling D near the high rail was tracked poorly at the cold corners,
+because the NMOS is held off by body effect and the cold PMOS is weak, so the
+held node lagged by up to 350 mV at ss. The switches are now small (NMOS
+0.42 um, PMOS 3 um), both gate drivers start from one clock inverter, tgb is
+delayed by a 1.5 um pass gate, the gating of tgb by CLK is removed, and a
+separate clock inverter times the reference footer and the sense stage. The
+signoff sim runs of 10:00 to 10:25 UTC give +1.55 ps (tt), -0.46 (ss), +0.61
+(ff), +3.90 (sf) and -1.06 ps (fs), and 7.10 ps worst of 30 samples at tt (15
+of 30 above 3 ps). Clock-to-Q rose to 2.31 ns at ss, still inside the 2.8 ns at
+which the bench reads Q. Other attempts of that series, at ss and fs unless
+noted: halved switches 9.0 and -9.4 ps; tg from a NOR on CLK 61.6 and -4.2 ps;
+an NMOS pull-up on tgb 25 to 35 ps; tgb driven from tg 36.5 and 1.2 ps;
+bottom-plate sampling -13 to -134 ps, because the bottom plate was forward
+biased; pass-gate skew with half switches 9.9 ps at ss; pass gates of 3, 1 and
+0.75 um 5.4, 4.1 and 4.4 ps at sf. The residue at sf does not follow the PMOS
+to NMOS ratio or the gate delay. Under mismatch, an offset between the
+sampler's threshold and the splitter's trip point moves the asymmetry by about
+1 ps for 10 mV at tt, so the 30 samples need about 13 mV of combined sigma from
+the reference, the splitter and the comparator pair, well below what
+minimum-size reference devices give. This is open.
+
+3.16 Lower leg current and shorter benches
+------------------------------------------
+
+The legs now run at about 0.57 of their former current (unit length 5 to 8 um,
+about 130 nA each at 0.25 to 0.30 V of overdrive at every corner), with the
+ramp capacitance scaled to match and the bias branches cut (MIR 3 to 2, MIF 7
+to 4, MIC 4 to 2, MDC 32 to 16, cascodes 10 to 6 um, MIM capacitors 2.3 to
+1.5 um). In the corrector bench at tt the corrector took 124.4 uW against
+171.0 uW before, and its static current fell from 61.4 to 35.9 uA. Lows and
+highs stay within the rows (tt 40.84 and 61.35%, ss 40.02 and 62.49%, ff 42.94
+and 57.93%, fs 38.56 and 65.08%, signoff sim runs of 09:31 to 10:00 UTC; sf
+was checked at three codes only, 40.33 and 58.47%). The largest step grew from
+0.384% to 0.644% at tt and to 1.20% at fs. The series-stacked quarter and half
+legs deliver about a third and three quarters of their weight to the ramp
+although their DC currents are within 5% of their weight, which points at the
+charge of each leg's drain node moving with the ramp node, a larger share at a
+lower leg current. This is not confirmed.
+
+The corrector benches enable the bias at the operating point, save only what
+they measure and use KLU. The sweep steps the code from an XSPICE counter 1 ns
+after every third falling edge of the ring and reads each code over its second
+whole period, at least 2.5 periods after the change, so it still takes the
+largest step over all 256 codes. It took 353 to 447 s a corner with about
+seven simulations on the 8 cores. The settling and mismatch benches first run
+the ring for 120 ns, then drive the corrector from a pulse source with the
+ring's measured period, duty and edges, because with the ring the duty of a
+settled code jittered by 0.13% from period to period at a 25 ps step, which is
+numerical. With the pulse source it repeats within 0.001%, and a 10 ps step
+gives the same settling figure as 25 ps (6.62 ns). Settling then reads 6.40 ns
+at tt and 7.28 ns at ss, against 6.39 and 7.43 ns for the previous legs in the
+same bench, in about 50 s a run, and a mismatch sample takes about 43 s (30
+samples worst 0.762%, range 0.37 to 0.76%). An earlier reading of 20.9 ns at tt
+was that jitter read as settling. The settling figure depends on whether the
+first period after a change has settled, so it moves with the change's phase.
 
 4 Monitor
 =========
@@ -335,6 +393,21 @@ steering with delayed starts (1.47% worst of ten), a wide current limiter
 Meeting it needs the steering term near 0.05%, for example double the window
 current and node capacitance together, or phases that never overlap.
 
+4.13 Window gate for its drawn wiring (attempt, not kept)
+---------------------------------------------------------
+
+A window gate with a buffered clock, a separate CK_N driver beside the
+falling-edge flip-flops, a reset of exactly one fast period from its own
+flip-flop, wider flip-flop outputs and no delay stages in OPEN and DONE was
+tried on the extracted monitor. It read 0.201% at tt and 0.301% at fs, and in
+an earlier version 0.037% at ff, 4.25% at sf and no decision at ss. At ss the
+chains fire about 15 ns after DONE, so in the stepped passes one chain fired
+after the next slow edge. At sf chain H held 0.456 V at DONE against 0.371 V,
+with both gate outputs on time, so that error lies in the splitter and starver
+path. In the whole circuit at fs the capture margin fell from 4.17 to 1.44 ns,
+because the reset starts earlier. It was not run at the other corners nor on
+the schematic balance bench, so the previous window gate is kept.
+
 5 Whole circuit
 ===============
 
@@ -442,6 +515,28 @@ The top measurement counted a run whose CAL_DONE never rose as one cycle longer
 than it ran, so a short run could still pass calibration_cycles. Such a run now
 fails its measurement.
 
+6.7 CI time (open)
+------------------
+
+The whole CI took 46 minutes on 8 cores for the circuit of run R4, against the
+30 minutes that the plan aims at. The top bench takes 6.9 minutes at tt on an
+idle core and 10 to 13 minutes when every core is busy, the corrector sweep
+about 22 minutes a corner and its settling bench about 13. About a third of the
+top bench's time points sit at the 50 ps maximum step, but doubling or
+quadrupling the step changed the run time by less than 5% in a 700 ns run,
+because the ring's edges set the step everywhere else. A relative tolerance of
+2e-3 made the top bench at tt 9% faster, but it moved the duty at the same final
+code by 0.11% and the power by 2%, so the default tolerance is kept.
+
+6.8 Balance bench vectors
+-------------------------
+
+ngspice's ``vector(n)`` holds 0 to n-1, so a slot of the balance bench that no
+run filled read as a lead of seconds, and the third pass ran whether or not it
+was needed. Every result vector now starts at zero, a slot is marked only when
+its lead is measured, and the bench prints an error of 99 when either point of
+the interpolation was never filled.
+
 7 Layout
 ========
 
@@ -517,13 +612,93 @@ within 0.15 fF, except the first links (18.7 and 15.5 fF).
 7.8 Extracted monitor off balance (open)
 ----------------------------------------
 
-With the extracted monitor in the balance bench at tt, chain H fired 2.1 ns
-before chain L at a 49.5% input duty, and the first nodes held 0.51 V (H) and
-0.40 V (L) when DONE rose. The splitter's phase outputs carry 28.6 fF (H) and
-33.8 fF (L) of wiring, and their edges moved by a few hundred picoseconds
-against the schematic, so the steered window current divides unequally. The
-reset also ends about 6.5 ns later than on the schematic, because RST and
-RST_N carry about 200 fF of wiring each, and the later request comes about
-44 ns after the slow edge of a 50 ns period. The models configuration still
-simulates the monitor's schematic until the splitter and the reset drive are
-sized for their drawn loads.
+With the first drawn monitor in the balance bench at tt, chain H fired 2.1 ns
+before chain L at a 49.5% input duty, the reset ended about 6.5 ns later than on
+the schematic, and ss and sf gave no decision. The main cause of the lead was not
+the unequal phase wiring (28.6 fF on PHASE_H, 33.8 fF on PHASE_L). At the change
+from the low to the high phase both phases are high for a moment, and the
+starver's dump gate (DUMP_N, 14.9 fF on a 0.42 um stack) never fell fully, so
+the steering node charged and dumped into chain H, about 25% more charge each
+high phase. Removing the wiring of DUMP_N alone in a diagnostic run took the
+ratio of the two first nodes' charge from 1.19 to 0.98.
+
+The second layout places the starver's dump gate beside its current source and
+widens it to 1 um, mirrors the splitter about its input stages, keeps the window
+gate's reset nets inside the gate instead of on the reset tracks of every cell,
+and puts each gate track just above its own widest device. The wiring moved as
+listed in the following table (fF, from the extracted netlists).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - First layout
+     - Second layout
+   * - NODE_H, NODE_L
+     - 19.61, 19.35
+     - 19.47, 19.06
+   * - PHASE_H, PHASE_L
+     - 28.62, 33.77
+     - 20.29, 18.99
+   * - REQ_H, REQ_L
+     - 25.41, 24.16
+     - 25.29, 23.96
+   * - RST, RST_N
+     - 205.2, 199.5
+     - 84.5, 64.5
+   * - DONE, OPEN
+     - 108.4, 104.5
+     - 42.0, 22.0
+   * - DUMP_N
+     - 14.9
+     - 6.5
+   * - window gate CK, CK_N, U1
+     - 79.8, 82.2, 80.9
+     - 57.5, 72.3, 70.2
+
+A whole ``signoff run signoff/monitor.toml`` of the second layout (09:25 UTC)
+passes DRC and LVS and catches the planted fault, and the extracted balance reads
+0.128% at tt and 0.998% at fs, but ss, ff and sf still give no decision (99).
+The schematic monitor with the wider dump gate reads 0.397% at sf, against
+0.454% before. Three causes remain:
+
+* the window gate's counter nets carry 57 to 80 fF against 0.42 um flip-flops,
+  so OPEN comes about 6 ns late at tt and 16 ns late at ss, the requests come
+  45.1 ns (tt) and 47.7 ns (fs) into a 50 ns slow period, and at ss one cycle
+  took no window;
+* at ff the reset pulse is about 0.9 ns wide, so the first unit's sense node is
+  not precharged and its latch falls back. The reset ends when the open
+  flip-flop switches, so a faster counter narrows it further;
+* sf and fs sit about 1% either side of 50%, from the splitter's P/N skew and
+  the dump timing.
+
+The attempts that failed are listed in the following table, each from a
+diagnostic run of the balance bench on the extracted monitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - second layout without resizing
+     - tt 4.33%, sf no decision
+   * - 14 fF added on the splitter's node Y, or 10 fF on node X
+     - sf 0.95% and fs 1.69%, or sf 4.91% and fs 1.19%, so sf and fs move
+       together and the spread cannot be closed with load
+   * - dump pull-up 1 um, then with the dump gate 2 um
+     - sf 4.07% and fs 0.84%, then sf 2.40% and fs 0.265%
+   * - window gate flip-flop outputs 2.4 times wider, clock buffer twice
+     - ss and sf no decision
+   * - whole window gate twice as wide
+     - reset pulse 1.2 ns
+   * - only the first counter stage 2.4 times wider
+     - tt 0.116%, ff no decision, some windows of six fast periods
+   * - RST and RST_N drivers twice as wide
+     - ss and ff unchanged
+   * - metal4 dummy on the PHASE_L rail to equalise the phase wiring
+       (20.29 and 20.35 fF)
+     - flip point moved to 49.62%, and the arbiter disagreed at leads of
+       about 30 ps, so tt gave no decision; removed
+
+Equal total capacitance on the phase nets is therefore not the balance
+criterion. The models configuration still simulates the monitor's schematic.

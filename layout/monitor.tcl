@@ -17,11 +17,10 @@ foreach old [glob -nocomplain *.mag] { file delete $old }
 # Devices of each leaf cell, as in its schematic: name type W L gate source drain
 # -----------------------------------------------------------------------------
 
-# Placed in this order; the window gate is grouped stage by stage
+# Placed in this order. The window gate is grouped stage by stage, the splitter
+# is mirrored about its input stages, and the starver's dump gate sits beside MD.
 set CELL_DEVICES [dict create]
 dict set CELL_DEVICES window_starver {
-    {MDN1 nmos    0.42  0.15  PHASE_H  DN       DUMP_N}
-    {MDN2 nmos    0.42  0.15  PHASE_L  VSS      DN}
     {MEN1 nmos    0.5   0.72  VDD      EN       END_N}
     {MEN2 nmos    0.5   0.72  DONE     VSS      EN}
     {MFN  nmos    0.5   0.15  DONE     VSS      FINISH_N}
@@ -30,6 +29,8 @@ dict set CELL_DEVICES window_starver {
     {MW   pmoslvt 4     1     VBP      VDD      ARM}
     {MPH  pmoslvt 1     0.35  PHASE_H  ARM      MID_H}
     {MEH  nmos    1     0.15  END_N    MID_H    NODE_H}
+    {MDN2 nmos    1     0.15  PHASE_L  VSS      DN}
+    {MDN1 nmos    1     0.15  PHASE_H  DN       DUMP_N}
     {MD   pmoslvt 1     0.35  DUMP_N   ARM      VSS}
     {MDP1 pmos    0.42  0.15  PHASE_H  VDD      DUMP_N}
     {MDP2 pmos    0.42  0.15  PHASE_L  VDD      DUMP_N}
@@ -63,23 +64,23 @@ dict set CELL_DEVICES detector_unit {
     {MIN  nmos    0.42  0.15  OUT      VSS      OUT_N}
 }
 dict set CELL_DEVICES splitter {
-    {MP1  pmos    1     0.15  VSS      VDD      T1}
-    {MP2  pmos    1     0.15  IN       T1       X}
-    {MP3  pmos    1     0.15  VSS      VDD      T2}
-    {MP4  pmos    1     0.15  X        T2       Y}
-    {MP5  pmos    4     0.15  Y        VDD      VDD}
+    {MN6H nmos    0.42  0.4   DONE     VSS      PHASE_H}
+    {MN5H nmos    0.5   0.15  OPEN     VSS      M_H}
+    {MN4H nmos    0.5   0.15  Y        M_H      PHASE_H}
+    {MN3  nmos    2     0.15  Y        VSS      VSS}
+    {MP8H pmos    1     0.15  OPEN     K_H      PHASE_H}
     {MP6H pmos    1     0.15  DONE     VDD      K_H}
     {MP7H pmos    1     0.15  Y        K_H      PHASE_H}
-    {MP8H pmos    1     0.15  OPEN     K_H      PHASE_H}
-    {MP6L pmos    1     0.15  DONE     VDD      K_L}
-    {MP7L pmos    1     0.15  X        K_L      PHASE_L}
-    {MP8L pmos    1     0.15  OPEN     K_L      PHASE_L}
-    {MN1  nmos    0.5   0.15  IN       VSS      X}
+    {MP5  pmos    4     0.15  Y        VDD      VDD}
+    {MP3  pmos    1     0.15  VSS      VDD      T2}
+    {MP4  pmos    1     0.15  X        T2       Y}
     {MN2  nmos    0.5   0.15  X        VSS      Y}
-    {MN3  nmos    2     0.15  Y        VSS      VSS}
-    {MN4H nmos    0.5   0.15  Y        M_H      PHASE_H}
-    {MN5H nmos    0.5   0.15  OPEN     VSS      M_H}
-    {MN6H nmos    0.42  0.4   DONE     VSS      PHASE_H}
+    {MN1  nmos    0.5   0.15  IN       VSS      X}
+    {MP1  pmos    1     0.15  VSS      VDD      T1}
+    {MP2  pmos    1     0.15  IN       T1       X}
+    {MP7L pmos    1     0.15  X        K_L      PHASE_L}
+    {MP6L pmos    1     0.15  DONE     VDD      K_L}
+    {MP8L pmos    1     0.15  OPEN     K_L      PHASE_L}
     {MN4L nmos    0.5   0.15  X        M_L      PHASE_L}
     {MN5L nmos    0.5   0.15  OPEN     VSS      M_L}
     {MN6L nmos    0.42  0.4   DONE     VSS      PHASE_L}
@@ -258,8 +259,8 @@ dict set CELL_PINS window_starver {NODE_L MEL.s NODE_H MEH.d PHASE_L MPL.g PHASE
 dict set CELL_PINS detector_first {NODE -0.9 FINISH_N -1.6 OUT 0.9}
 dict set CELL_PINS detector_unit  {XIN 0.9 OUT -0.9}
 dict set CELL_PINS arbiter        {REQ_H 0.6 REQ_L -0.6 WIN_H 2.0 WIN_L -2.0}
-dict set CELL_PINS splitter       {IN 0.9 OPEN 1.6 DONE 2.3 PHASE_L 3.0 PHASE_H 3.7}
-dict set CELL_PINS window_gate    {FAST 0.9 SLOW 1.6 OPEN 2.3 DONE 3.0 RST 3.7 RST_N 4.4}
+dict set CELL_PINS splitter       {IN MN1.g OPEN 1.6 DONE 2.3 PHASE_H MP7H.d PHASE_L MP7L.d}
+dict set CELL_PINS window_gate    {FAST 0.9 SLOW 1.6 OPEN -3.0 DONE -2.3 RST -7.3 RST_N -6.6}
 dict set CELL_PINS bias           {IBIAS 0.9 EN 1.6 VBN 2.3 VBP 3.0 VDD 3.7 VSS 4.4}
 
 set WIDEST 0
@@ -287,6 +288,10 @@ set ROW_TOP [expr {$WIDEST + 0.7}]
 array set COMMON_LOW  {VDD -1.0 VSS -1.6}
 array set COMMON_HIGH [list RST [expr {$ROW_TOP + 0.9}] RST_N [expr {$ROW_TOP + 1.5}]]
 set LOW_FIRST  -2.2
+
+# Only the chains and the arbiter join the reset tracks. The window gate keeps its
+# reset nets local to its drivers, which saves about 300 um of track on each.
+set RESET_CELLS {detector_first detector_unit arbiter}
 set HIGH_FIRST [expr {$ROW_TOP + 2.1}]
 
 # -----------------------------------------------------------------------------
@@ -365,7 +370,17 @@ proc tap {kind x y_to} {
 # and share a height where their spans leave room. Returns the cell's width,
 # its pins' positions and its lowest and highest tracks.
 proc leaf_cell {name devices pins} {
-    global SD GAP WELLGAP PITCH TRACK EDGE COMMON_LOW COMMON_HIGH LOW_FIRST HIGH_FIRST COLUMN
+    global SD GAP WELLGAP PITCH TRACK EDGE COMMON_LOW COMMON_HIGH LOW_FIRST HIGH_FIRST COLUMN RESET_CELLS
+    set joined [expr {$name in $RESET_CELLS}]
+
+    # A cell off the reset tracks puts its gate tracks just above its own widest
+    # device. The gate risers of the shared height cost about 1 fF each.
+    set high_first $HIGH_FIRST
+    if {!$joined} {
+        set widest 0
+        foreach device $devices { set widest [expr {max($widest, [lindex $device 2])}] }
+        set high_first [expr {$widest + 1.6}]
+    }
     load $name -silent
     select top cell
     erase *
@@ -454,13 +469,13 @@ proc leaf_cell {name devices pins} {
     }
 
     # track heights: shared nets fixed, the others by left edge
-    foreach side {low high} first [list $LOW_FIRST $HIGH_FIRST] step [list [expr {-$PITCH}] $PITCH] {
+    foreach side {low high} first [list $LOW_FIRST $high_first] step [list [expr {-$PITCH}] $PITCH] {
         set spans {}
         foreach net [array names on_$side] {
             set xs [lsort -real $reach($net)]
             set x0 [expr {[lindex $xs 0] - 0.35}]
             set x1 [expr {[lindex $xs end] + 0.35}]
-            if {[info exists COMMON_[string toupper $side]($net)]} {
+            if {[info exists COMMON_[string toupper $side]($net)] && ($side eq "low" || $joined)} {
                 set ${side}($net) [set COMMON_[string toupper $side]($net)]
                 set extent($side.$net) [list 0 $width]
             } else {
@@ -508,7 +523,7 @@ proc leaf_cell {name devices pins} {
         rect m2 $x0 [expr {$y - $TRACK/2}] $x1 [expr {$y + $TRACK/2}]
     }
     foreach net [array names COMMON_HIGH] {
-        if {![info exists high($net)]} {
+        if {$joined && ![info exists high($net)]} {
             rect m2 0 [expr {$COMMON_HIGH($net) - $TRACK/2}] $width [expr {$COMMON_HIGH($net) + $TRACK/2}]
         }
     }
@@ -594,8 +609,8 @@ foreach {net y} [concat [array get COMMON_LOW] [array get COMMON_HIGH]] {
 }
 
 # Rails: mirror pairs whose rails never overlap share one height
-set rail_nets {{NODE_H NODE_L} FINISH_N H1 L1 H2 L2 H3 L3 PHASE_H PHASE_L DONE VBP
-               RST RST_N VDD VSS OPEN FAST SLOW {REQ_H REQ_L}}
+set rail_nets {{NODE_H NODE_L} FINISH_N H1 L1 H2 L2 H3 L3 PHASE_H VSS PHASE_L SLOW VBP
+               VDD DONE RST RST_N OPEN FAST {REQ_H REQ_L}}
 set y [expr {$HIGH_FIRST + 8 * $PITCH + 1.0}]
 foreach nets $rail_nets {
     foreach net $nets { set RAIL($net) $y }
@@ -625,8 +640,9 @@ place gate window_gate $gate_x $row2_y 0
 
 # The second row's shared tracks take a column wherever one fits
 set floating {}
-foreach {x0 x1} [list $gate_x [expr {$steer_x + $width}] $arbiter_x [expr {$arbiter_x + [dict get $cells arbiter width]}]] {
-    foreach net {VDD VSS RST} {
+foreach {x0 x1 nets} [list $gate_x [expr {$steer_x + $width}] {VDD VSS} \
+                             $arbiter_x [expr {$arbiter_x + [dict get $cells arbiter width]}] {VDD VSS RST}] {
+    foreach net $nets {
         set track_y [expr {$row2_y + ([info exists COMMON_LOW($net)] ? $COMMON_LOW($net) : $COMMON_HIGH($net))}]
         lappend floating [list $net $x0 $x1 $track_y]
     }

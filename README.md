@@ -93,6 +93,15 @@ same runs (the asymmetry from the sampler bench, the duty from the top bench).
 | sampler asymmetry over the fast period (%) | +0.030 | +0.215 | -0.097 | +0.025 | -0.142 |
 | probability of a one (%)            | 49.921 | 50.494 | 50.421 | 49.563 | 49.848 |
 
+Runs of the top bench at every corner and of the ripple bench at tt, made with
+`signoff sim` at 11:48 UTC on the present circuit (lower corrector leg current,
+new sampler switches, wider dump gate in the starver), give a residual of
+0.058% (tt), 0.015% (ss), 0.409% (ff), 0.293% (sf) and 0.226% (fs), a firing
+margin of 16.4% to 28.2%, 364 uW at tt and a supply shift of 0.227% at tt, so
+residual_error, power and fire_margin are met in those runs. A whole
+`signoff run` of the present circuit has not been made yet, and the tables
+above are from R4.
+
 The top bench's other figures from R4 are given in the following table. The
 capture margin is the time that WIN_H and WIN_L stay valid after a slow edge,
 less 1 ns for the calibrator's clock insertion and hold. The firing margin is the
