@@ -178,6 +178,7 @@ R4.
 
 | Run                                         | Wall time  | CPU time   |
 |---------------------------------------------|------------|------------|
+| `.ci/run` in a clean clone of commit 252b577, started 12:47 UTC | 34.6 min (2076 s) |  |
 | `signoff run signoff/mikro_toss.toml` (R4)  | 30.8 min   | 168 min    |
 | `signoff run signoff/monitor.toml`          | 2.4 min    | 9 min      |
 | longest single runs: top at ss and ff       | 10 to 13 min  |            |
