@@ -121,7 +121,8 @@ while k < 10
   meas tran a2 when v(out)=half rise=3 from=$&t0 > /dev/null
   meas tran b0 when v(out)=half fall=1 from=$&a0 > /dev/null
   meas tran b1 when v(out)=half fall=2 from=$&a0 > /dev/null
-  if (a0 > t0) and (a2 < ends[k]) and (b0 > a0) and (b1 > a1)
+  * A crossing in the time step that holds t0 is reported a little before it.
+  if (a0 > t0 - 50p) and (a2 < ends[k]) and (b0 > a0) and (b1 > a1)
     let duty[k] = 100*((b0 - a0) + (b1 - a1))/(a2 - a0)
   else
     let bad = bad + 1

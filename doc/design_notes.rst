@@ -286,6 +286,56 @@ samples worst 0.762%, range 0.37 to 0.76%). An earlier reading of 20.9 ns at tt
 was that jitter read as settling. The settling figure depends on whether the
 first period after a change has settled, so it moves with the change's phase.
 
+3.17 Ramp cascode in triode (step met at three corners)
+-------------------------------------------------------
+
+The largest steps sit at carries. In the ring-driven sweeps they were 0.93% to
+code 4, 1.11% to code 8 and 1.20% to code 16 at fs, and 0.32% to 0.48% at tt,
+while a step to an odd code was about 0.05%. Fixed-code runs with a 0 V source
+in every leg showed the cause. The main ramp cascode (low-threshold, L =
+0.5 um) let its source follow the ramp node by about 35 mV per volt, so it
+rose 30 to 40 mV during the ramp at tt. At fs the ramp node trips above about
+0.95 V while the cascode's source sits at 0.996 V, so the cascode is in
+triode at the trip and its source moves by 110 mV. Every leg that is on drags
+its drain node along, and delivers 6 to 8 nA less than its DC current during
+the ramp. The charge lost is nearly the same for every leg that is on, about
+0.4 LSB for a unit leg and 0.8 LSB for a stacked one at tt and more than 1 LSB
+at fs, so it adds up at every carry. This confirms the drain-charge explanation
+of section 3.16, but for every leg, not only the stacked ones.
+
+The ramp cascodes are now W = 12 um, L = 2 um in two fingers, so their source
+moves by 2 to 4 mV during the ramp and the ramp node keeps its drain area. The
+trip devices are 1 um wide instead of 0.42 um, which lowers the trip point so
+the cascode stays saturated at fs. The cascode bias diode has 12 units instead
+of 16, to give the legs their headroom at -40 C, and the base leg 23 units
+instead of 19, which lowers the step from code 0. The start-up replica has 13
+units, to keep its ratio to the legs near 0.9. With its source held, a stacked
+leg delivers its weight (steps of 0.23%, 0.21% and 0.21% from codes 0 to 3 at
+fs), so the stacks stay.
+
+The sweep now drives the corrector from a pulse source with the ring's
+measured period, width and edges, as the settling and mismatch benches do, and
+runs at a 10 ps step. With the ring at a 25 ps step a single-period duty moved
+by up to 0.25% from numerical jitter, and with the pulse at 25 ps the edge
+times still fell on a grain of about 7 ps (0.15%). A sweep takes 9 to 11
+minutes a corner with about six simulations beside it, and at ss it did not
+finish within 20 minutes beside about 20 others (17:36 UTC), so the bench's
+time-out is 30 minutes. Run by hand at a 10 ps step on the new sizes, the largest step
+reads 0.232% (tt), 0.212% (ff), 0.247% (sf) and 0.356% (fs), with lows and
+highs of 39.65 and 60.40% (tt), 42.58 and 56.77% (ff), 35.46 and 57.69% (sf)
+and 39.34 and 62.23% (fs); run folders ``build/work/cor10/s2_tt``,
+``m3_ff``, ``m3_sf`` and ``s2_fs``. The corrector takes 111.2 uW at tt in its
+bench, against 124.4 uW. At fs every remaining large step goes to an even code
+(0.356% to code 8, 0.350% to 16), so about 0.1 to 0.2 LSB is still lost per
+leg, because the cascode's source sits only 0.1 to 0.2 V above the trip there.
+
+Attempts that failed on the way, at fs: a 48-unit cascode bias diode raised the
+bias and lost output pulses; 4 or 6 units at L = 8 um left the ramp unable to
+trip; cascodes of W = 24 um in four fingers added so much ramp capacitance that
+low codes did not trip; wider cascodes without the lower trip gave steps of
+0.35% to 0.49%; the cascodes and the lower trip with the old bias diode and base
+leg met fs and tt (0.20% to 0.27%) but left the legs 0.29 V of headroom at ss.
+
 4 Monitor
 =========
 
@@ -518,15 +568,69 @@ fails its measurement.
 6.7 CI time (open)
 ------------------
 
-The whole CI took 46 minutes on 8 cores for the circuit of run R4, against the
-30 minutes that the plan aims at. The top bench takes 6.9 minutes at tt on an
-idle core and 10 to 13 minutes when every core is busy, the corrector sweep
-about 22 minutes a corner and its settling bench about 13. About a third of the
-top bench's time points sit at the 50 ps maximum step, but doubling or
-quadrupling the step changed the run time by less than 5% in a 700 ns run,
-because the ring's edges set the step everywhere else. A relative tolerance of
-2e-3 made the top bench at tt 9% faster, but it moved the duty at the same final
-code by 0.11% and the power by 2%, so the default tolerance is kept.
+The whole CI took 46 minutes on 8 cores for the circuit of run R4 and 34.6
+minutes in the clean-clone CI run of commit 252b577 (12:47 UTC), against the 30
+minutes that the plan aims at. The whole ``signoff run`` of that CI took 31.7
+minutes, and its runs add up to 228 core minutes, so it cannot be much shorter
+on 8 cores. The share of each bench is given in the following table, from the
+run folders' times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core minutes
+     - Longest run (min)
+   * - top (modes 0 and 2)
+     - 10
+     - 82
+     - 9.5
+   * - ripple (two ngspice runs each)
+     - 2
+     - 28 (56 ngspice)
+     - 14.3
+   * - corrector
+     - 5
+     - 40
+     - 8.9
+   * - balance (30 samples and 5 corners)
+     - 35
+     - 32
+     - 1.3
+   * - corrector_mismatch
+     - 30
+     - 25
+     - 1.1
+   * - sampler, corrector_settle, bias, startup
+     - 20
+     - 21
+     - 2.0
+
+The top bench takes 6.9 minutes at tt on an idle core and 8 to 10 minutes when
+every core is busy. Attempts to shorten the runs without changing what they
+measure:
+
+* Doubling or quadrupling the time step changed the top bench's run time by less
+  than 5% in a 700 ns run, because the ring's edges set the step everywhere else.
+* A relative tolerance of 2e-3 made the top bench at tt 9% faster, but moved the
+  duty at the same final code by 0.11% and the power by 2%.
+* ngspice lowers the truncation-error factor trtol from 7 to 1 for the whole
+  circuit when it holds XSPICE devices. Restoring 7 (``set xtrtol=7``) made the
+  top bench at tt about 20% faster (5.5 minutes for both modes side by side), but
+  it calibrated to code 71 instead of 72 and read the fast edge as 102 ps
+  against 67 ps, and the corrector sweep at tt read a largest step of 0.916%
+  against 0.483%, with 87 falling steps against 63. The default is kept.
+* A sweep driven by a pulse source with the ring's measured period, duty and
+  edges (as in the settling and mismatch benches) took as long as the ring-driven
+  one, because the corrector and its loads set the step.
+* The whole-circuit rows now come first among the own rows, so the top runs from
+  EN start before the short block benches. Replaying the CI run's times in that
+  order gives 28.9 minutes for the whole ``signoff run`` against 31.7.
+
+The ripple bench at ss still takes about 14 minutes beside the other runs,
+against 12 minutes for a run, and it cannot be split because the row
+supply_shift takes the larger of its two shifts.
 
 6.8 Balance bench vectors
 -------------------------
@@ -536,6 +640,16 @@ run filled read as a lead of seconds, and the third pass ran whether or not it
 was needed. Every result vector now starts at zero, a slot is marked only when
 its lead is measured, and the bench prints an error of 99 when either point of
 the interpolation was never filled.
+
+6.9 Crossing reported before its window
+---------------------------------------
+
+In the CI run of commit 252b577 (12:47 UTC) two corrector_mismatch samples
+printed 100, the mark of a duty that could not be read. In sample 21 the first
+rising crossing of code 32's window was reported at 129.983 ns for a window that
+starts at 130 ns, because ngspice's measurement interpolates inside the time
+step that holds the window's start. The bench now accepts a first crossing up
+to 50 ps before the window, and sample 21 rerun alone reads 0.647%.
 
 7 Layout
 ========
@@ -702,3 +816,53 @@ diagnostic run of the balance bench on the extracted monitor.
 
 Equal total capacitance on the phase nets is therefore not the balance
 criterion. The models configuration still simulates the monitor's schematic.
+
+7.9 Window gate sized for its drawn wiring (open)
+-------------------------------------------------
+
+In the extracted balance bench at sf the window gate's CK_N reached only
+1.26 V and its start node (28 fF on a stack of three 0.42 um PMOS devices)
+peaked at 0.85 V, so the counter never started and OPEN never rose. At ss CK
+lagged FAST by about 1.5 ns and the first counter stage floated at 0.45 V, so
+the counter skipped clocks, which made OPEN late. Every counter stage now
+drives its extracted wire (U1 and U2 at 1.5/1.2 um for 62 to 70 fF, V1
+1.26 um, the clock driver 3/1.5 um), the decode and reset gates are wider, and
+the gate's devices are placed in signal order with FAST entering beside the
+splitter. CK_N fell from 72 to 21 fF, V1 from 52 to 35 fF and V2 from 46 to
+23 fF. The logic, the five-period window and the ports are unchanged.
+
+Extracted, OPEN now comes 10.1 ns (tt), 11.7 ns (ss) and 9.4 ns (ff) after the
+slow edge, and the reset is 2.07, 2.38 and 1.98 ns wide (0.9 ns at ff before).
+The whole ``signoff run signoff/monitor.toml`` of 16:43 UTC (run folder
+``build/work/gate10/final_spec``) passes DRC and LVS and catches the planted
+fault, and monitor_balance reads 0.150% at tt, 0.692% at ff, 5.17% at sf and
+0.513% at fs, with no decision at ss. On the schematic the new gate reads
+0.056% (tt), 0.237% (ss), 0.168% (ff), 0.101% (sf) and 0.214% (fs) in
+``signoff sim`` runs of 16:35 to 16:55 UTC, against 0.088%, 0.370%, 0.146%,
+0.397% and 0.274% before, so balance_nominal is met at every corner.
+
+At ss and sf chain H still leads on the extraction, by 0.82 ns (ss) and 2.3 ns
+(sf) in the first pass. The splitter's node Y carries about 25 fF against about
+19 fF on node X, where the schematic's cancellation assumes Y at about twice
+X, and the starver's END_N (13.6 fF on an L = 0.72 um stack) cuts the nodes
+late after DONE has forced both phases on, so chain H gains in that gap. At ss
+the bench's large step then pushes one chain past the next slow edge (49.98 ns
+of 50), which gives no decision. Attempts that failed on the way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+   * - decode logic placed inside the counter
+     - OPEN_N grew to 53 fF, and the output flip-flop missed its setup
+   * - narrower reset stack
+     - reset 1.1 ns wide and 1.5 V high at ss, so the first unit fell back
+   * - first complete resizing
+     - tt 0.831%, ss no decision, ff 0.436%, sf 5.51%, fs 0.666%
+   * - shorter second delay stage, wider flip-flop outputs
+     - tt 0.609%, sf no decision, and the schematic at tt 0.202%
+   * - splitter trim devices raised to 10/5 um
+     - sf lead 0.99 ns against 2.56 ns, but the schematic read 2.57% at sf
+   * - narrower V1 driver
+     - one window at fs had DONE falling after the reset

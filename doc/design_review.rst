@@ -186,7 +186,9 @@ findings are listed in the following table.
      - high
      - A regenerative sampler clocked by CLK alone whose decision is
        symmetric in D.
-     - Row sampler_asymmetry (``sampler`` bench) at every corner.
+     - Row sampler_asymmetry (``sampler`` bench) at every corner. Open:
+       3.90 ps at sf and at most 1.55 ps elsewhere in the CI run of commit
+       252b577 (12:47 UTC), which moves the probability of a one by 0.10%.
    * - R19
      - An off corrector leg floats, so the duty settles over about 40 ns
        after a code change and depends on the path (code 127 reads 52.76%
@@ -194,28 +196,35 @@ findings are listed in the following table.
      - high
      - Every leg conducts in every cycle, steered into the ramp path or a
        dump node, with decoupled leg biases.
-     - Rows corrector_step and corrector_settling (``corrector`` bench).
+     - Rows corrector_step (``corrector`` bench) and corrector_settling
+       (``corrector_settle`` bench). Both open in the CI run of commit
+       252b577: largest step 0.36% to 1.20%, settling 6.11 to 11.20 ns.
    * - R20
      - Corrector legs in weak inversion give a leg 7 error of about 2.4%
        under mismatch, and legs of different widths shift apart at sf and fs.
      - high
      - Legs at an overdrive of at least 0.2 V from repeated unit instances.
      - Row corrector_mismatch (``corrector_mismatch`` bench, 30 samples).
+       Open: 0.861% worst of the 28 samples read in the CI run of commit
+       252b577.
    * - R21
      - The two first units' own starvers and sense devices give a balance
        point sigma of about 0.65%, so balance_error reads 1.33%.
      - high
      - One starver steered between the two first units inside the window,
        and the remaining terms budgeted in the design notes.
-     - Row balance_error (``balance`` bench, 30 samples).
+     - Row balance_error (``balance`` bench, 30 samples). Open: 0.814%
+       worst of 30 in the CI run of commit 252b577, against 1.33% before the
+       shared starver.
    * - R22
      - The chains fire after the next slow edge at fs, so windows give no
        decision and function fails.
      - high
      - A shorter fixed part of the slow cycle and a narrower slow-ring spread.
-     - Row fire_margin on the ``top`` figure fire_margin_pct at every corner.
-       The crossing runs have not been run yet, and the slow ring's spread is
-       not narrowed yet.
+     - Row fire_margin on the ``top`` figure fire_margin_pct at every corner,
+       met in the CI run of commit 252b577 (16.4% at fs to 28.2% at ss), and
+       the crossing runs of the crossings table. The slow ring's spread is not
+       narrowed yet.
    * - R23
      - The balance bench assumed the monitor's gain and accepted a request
        after the next slow edge.
@@ -232,13 +241,16 @@ findings are listed in the following table.
        cancelled the duty's supply sensitivity at tt and ss in the first
        steered design (0.007% and 0.019% per 100 mV) but not after its bias
        change (0.31% per 100 mV at tt). No filtered supply is built. The
-       row is met at tt (0.184%) and ss (0.023%).
+       row is met at tt (0.227%) and ss (0.020%) in the CI run of commit
+       252b577.
      - Row supply_shift (``ripple`` bench) at tt and ss, with a calibration
        under the wave from reset.
    * - R25
      - The ripple bench at ss took about 25 minutes, most of the CI time.
      - medium
      - The ripple bench runs its two calibrations as two simulations side by
-       side. The whole-circuit benches still take more than 12 minutes, so the
-       case is open.
-     - README table of the CI time and its longest runs.
+       side, the corrector benches were shortened, and the whole-circuit rows
+       start first. The ripple bench at ss still takes about 14 minutes beside
+       the other runs, so the case is open.
+     - README table of the CI time and its longest runs. The clean-clone CI of
+       commit 252b577 took 34.6 minutes.

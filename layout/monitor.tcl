@@ -86,92 +86,92 @@ dict set CELL_DEVICES splitter {
     {MN6L nmos    0.42  0.4   DONE     VSS      PHASE_L}
 }
 dict set CELL_DEVICES window_gate {
-    {MP1  pmos    0.84  0.15  FAST     VDD      CK_N}
-    {MP2  pmos    1.26  0.15  CK_N     VDD      CK}
-    {MN1  nmos    0.42  0.15  FAST     VSS      CK_N}
-    {MN2  nmos    0.63  0.15  CK_N     VSS      CK}
-    {MPS1 pmos    0.42  0.15  CK       VDD      S_P}
-    {MPS2 pmos    0.42  0.15  SLOW     S_P      S_X}
-    {MPS3 pmos    0.42  0.15  CK       VDD      S_Y}
-    {MPS4 pmos    0.42  0.15  S_Y      VDD      V1}
-    {MNS1 nmos    0.42  0.15  SLOW     VSS      S_X}
-    {MNS2 nmos    0.42  0.15  S_X      S_M      S_Y}
-    {MNS3 nmos    0.42  0.15  CK       VSS      S_M}
-    {MNS4 nmos    0.42  0.15  CK       S_K      V1}
-    {MNS5 nmos    0.42  0.15  S_Y      VSS      S_K}
-    {MPT1 pmos    0.42  0.15  CK       VDD      T_P}
-    {MPT2 pmos    0.42  0.15  V1       T_P      T_X}
-    {MPT3 pmos    0.42  0.15  CK       VDD      T_Y}
-    {MPT4 pmos    0.42  0.15  T_Y      VDD      V2}
-    {MNT1 nmos    0.42  0.15  V1       VSS      T_X}
-    {MNT2 nmos    0.42  0.15  T_X      T_M      T_Y}
-    {MNT3 nmos    0.42  0.15  CK       VSS      T_M}
-    {MNT4 nmos    0.42  0.15  CK       T_K      V2}
-    {MNT5 nmos    0.42  0.15  T_Y      VSS      T_K}
-    {MPA1 pmos    0.42  0.15  CK       VDD      A_P}
-    {MPA2 pmos    0.42  0.15  D1       A_P      A_X}
-    {MPA3 pmos    0.42  0.15  CK       VDD      A_Y}
-    {MPA4 pmos    0.42  0.15  A_Y      VDD      U1}
-    {MNA1 nmos    0.42  0.15  D1       VSS      A_X}
-    {MNA2 nmos    0.42  0.15  A_X      A_M      A_Y}
-    {MNA3 nmos    0.42  0.15  CK       VSS      A_M}
-    {MNA4 nmos    0.42  0.15  CK       A_K      U1}
-    {MNA5 nmos    0.42  0.15  A_Y      VSS      A_K}
-    {MPB1 pmos    0.42  0.15  CK       VDD      B_P}
-    {MPB2 pmos    0.42  0.15  U1       B_P      B_X}
-    {MPB3 pmos    0.42  0.15  CK       VDD      B_Y}
-    {MPB4 pmos    0.42  0.15  B_Y      VDD      U2}
-    {MNB1 nmos    0.42  0.15  U1       VSS      B_X}
-    {MNB2 nmos    0.42  0.15  B_X      B_M      B_Y}
-    {MNB3 nmos    0.42  0.15  CK       VSS      B_M}
-    {MNB4 nmos    0.42  0.15  CK       B_K      U2}
-    {MNB5 nmos    0.42  0.15  B_Y      VSS      B_K}
-    {MPC1 pmos    0.42  0.15  CK       VDD      C_P}
-    {MPC2 pmos    0.42  0.15  U2       C_P      C_X}
-    {MPC3 pmos    0.42  0.15  CK       VDD      C_Y}
-    {MPC4 pmos    0.42  0.15  C_Y      VDD      U3}
-    {MNC1 nmos    0.42  0.15  U2       VSS      C_X}
-    {MNC2 nmos    0.42  0.15  C_X      C_M      C_Y}
-    {MNC3 nmos    0.42  0.15  CK       VSS      C_M}
-    {MNC4 nmos    0.42  0.15  CK       C_K      U3}
-    {MNC5 nmos    0.42  0.15  C_Y      VSS      C_K}
     {MPD1 pmos    0.42  0.15  CK       VDD      D_P}
     {MPD2 pmos    0.42  0.15  U3       D_P      D_X}
     {MPD3 pmos    0.42  0.15  CK       VDD      D_Y}
-    {MPD4 pmos    0.42  0.15  D_Y      VDD      U4}
+    {MPD4 pmos    0.84  0.15  D_Y      VDD      U4}
     {MND1 nmos    0.42  0.15  U3       VSS      D_X}
     {MND2 nmos    0.42  0.15  D_X      D_M      D_Y}
     {MND3 nmos    0.42  0.15  CK       VSS      D_M}
-    {MND4 nmos    0.42  0.15  CK       D_K      U4}
-    {MND5 nmos    0.42  0.15  D_Y      VSS      D_K}
-    {MP10 pmos    0.42  0.15  U4       VDD      G2}
+    {MND4 nmos    0.84  0.15  CK       D_K      U4}
+    {MND5 nmos    0.84  0.15  D_Y      VSS      D_K}
+    {MPC1 pmos    0.42  0.15  CK       VDD      C_P}
+    {MPC2 pmos    0.42  0.15  U2       C_P      C_X}
+    {MPC3 pmos    0.42  0.15  CK       VDD      C_Y}
+    {MPC4 pmos    0.84  0.15  C_Y      VDD      U3}
+    {MNC1 nmos    0.42  0.15  U2       VSS      C_X}
+    {MNC2 nmos    0.42  0.15  C_X      C_M      C_Y}
+    {MNC3 nmos    0.42  0.15  CK       VSS      C_M}
+    {MNC4 nmos    0.84  0.15  CK       C_K      U3}
+    {MNC5 nmos    0.84  0.15  C_Y      VSS      C_K}
+    {MPB1 pmos    0.42  0.15  CK       VDD      B_P}
+    {MPB2 pmos    0.42  0.15  U1       B_P      B_X}
+    {MPB3 pmos    0.42  0.15  CK       VDD      B_Y}
+    {MPB4 pmos    1.5   0.15  B_Y      VDD      U2}
+    {MNB1 nmos    0.42  0.15  U1       VSS      B_X}
+    {MNB2 nmos    0.42  0.15  B_X      B_M      B_Y}
+    {MNB3 nmos    0.42  0.15  CK       VSS      B_M}
+    {MNB4 nmos    1.2   0.15  CK       B_K      U2}
+    {MNB5 nmos    1.2   0.15  B_Y      VSS      B_K}
+    {MPA1 pmos    0.42  0.15  CK       VDD      A_P}
+    {MPA2 pmos    0.42  0.15  D1       A_P      A_X}
+    {MPA3 pmos    0.42  0.15  CK       VDD      A_Y}
+    {MPA4 pmos    1.5   0.15  A_Y      VDD      U1}
+    {MNA1 nmos    0.42  0.15  D1       VSS      A_X}
+    {MNA2 nmos    0.42  0.15  A_X      A_M      A_Y}
+    {MNA3 nmos    0.42  0.15  CK       VSS      A_M}
+    {MNA4 nmos    1.2   0.15  CK       A_K      U1}
+    {MNA5 nmos    1.2   0.15  A_Y      VSS      A_K}
+    {MP10 pmos    0.84  0.15  U4       VDD      G2}
     {MP11 pmos    0.42  0.15  U1       G2       D1}
-    {MP12 pmos    0.42  0.15  V1       G2       G3}
-    {MP13 pmos    0.42  0.15  V2       G3       D1}
+    {MP12 pmos    0.84  0.15  V1       G2       G3}
+    {MP13 pmos    0.84  0.15  V2       G3       D1}
     {MN10 nmos    0.42  0.15  U4       VSS      D1}
     {MN11 nmos    0.42  0.15  U1       G1       D1}
     {MN12 nmos    0.42  0.15  V1       VSS      G1}
     {MN13 nmos    0.42  0.15  V2       VSS      G1}
-    {MP20 pmos    0.42  0.15  J1       VDD      G4}
-    {MP21 pmos    0.42  0.15  J3       G4       OPEN_N}
-    {MP22 pmos    0.42  0.15  U3       VDD      J3}
-    {MP23 pmos    0.42  0.15  U1       VDD      DONE_N}
-    {MP24 pmos    0.42  0.15  J2_N     VDD      DONE_N}
-    {MP27 pmos    0.42  0.15  V1       VDD      G7}
-    {MP28 pmos    0.42  0.15  V2       G7       DONE_N}
-    {MP25 pmos    0.42  0.15  U1       VDD      J1}
-    {MP26 pmos    0.42  0.15  U2       VDD      J2_N}
-    {MN20 nmos    0.42  0.15  J1       VSS      OPEN_N}
-    {MN21 nmos    0.42  0.15  J3       VSS      OPEN_N}
-    {MN22 nmos    0.42  0.15  U3       VSS      J3}
-    {MN23 nmos    0.42  0.15  U1       G5       DONE_N}
-    {MN24 nmos    0.42  0.15  J2_N     G8       G5}
-    {MN27 nmos    0.42  0.15  V1       VSS      G8}
-    {MN28 nmos    0.42  0.15  V2       VSS      G8}
-    {MN25 nmos    0.42  0.15  U1       VSS      J1}
-    {MN26 nmos    0.42  0.15  U2       VSS      J2_N}
-    {MPF1 pmos    0.42  0.15  CK_N     VDD      F_P}
-    {MPF2 pmos    0.42  0.15  OPEN_N   F_P      F_X}
+    {MPT1 pmos    0.42  0.15  CK       VDD      T_P}
+    {MPT2 pmos    0.42  0.15  V1       T_P      T_X}
+    {MPT3 pmos    0.42  0.15  CK       VDD      T_Y}
+    {MPT4 pmos    0.84  0.15  T_Y      VDD      V2}
+    {MNT1 nmos    0.42  0.15  V1       VSS      T_X}
+    {MNT2 nmos    0.42  0.15  T_X      T_M      T_Y}
+    {MNT3 nmos    0.42  0.15  CK       VSS      T_M}
+    {MNT4 nmos    0.84  0.15  CK       T_K      V2}
+    {MNT5 nmos    0.84  0.15  T_Y      VSS      T_K}
+    {MPS1 pmos    0.42  0.15  CK       VDD      S_P}
+    {MPS2 pmos    0.42  0.15  SLOW     S_P      S_X}
+    {MPS3 pmos    0.42  0.15  CK       VDD      S_Y}
+    {MPS4 pmos    1.26  0.15  S_Y      VDD      V1}
+    {MNS1 nmos    0.42  0.15  SLOW     VSS      S_X}
+    {MNS2 nmos    0.42  0.15  S_X      S_M      S_Y}
+    {MNS3 nmos    0.42  0.15  CK       VSS      S_M}
+    {MNS4 nmos    1.26  0.15  CK       S_K      V1}
+    {MNS5 nmos    1.26  0.15  S_Y      VSS      S_K}
+    {MP25 pmos    0.84  0.15  U1       VDD      J1}
+    {MP26 pmos    0.84  0.15  U2       VDD      J2_N}
+    {MP22 pmos    0.84  0.15  U3       VDD      J3}
+    {MP20 pmos    0.84  0.15  J1       VDD      G4}
+    {MP21 pmos    0.84  0.15  J3       G4       OPEN_N}
+    {MP23 pmos    0.84  0.15  U1       VDD      DONE_N}
+    {MP24 pmos    0.84  0.15  J2_N     VDD      DONE_N}
+    {MP27 pmos    1.26  0.15  V1       VDD      G7}
+    {MP28 pmos    1.26  0.15  V2       G7       DONE_N}
+    {MN25 nmos    0.63  0.15  U1       VSS      J1}
+    {MN26 nmos    0.63  0.15  U2       VSS      J2_N}
+    {MN22 nmos    0.63  0.15  U3       VSS      J3}
+    {MN20 nmos    0.84  0.15  J1       VSS      OPEN_N}
+    {MN21 nmos    0.84  0.15  J3       VSS      OPEN_N}
+    {MN23 nmos    0.84  0.15  U1       G5       DONE_N}
+    {MN24 nmos    0.84  0.15  J2_N     G8       G5}
+    {MN27 nmos    0.84  0.15  V1       VSS      G8}
+    {MN28 nmos    0.84  0.15  V2       VSS      G8}
+    {MP2  pmos    3     0.15  CK_N     VDD      CK}
+    {MP1  pmos    1.26  0.15  FAST     VDD      CK_N}
+    {MN1  nmos    0.63  0.15  FAST     VSS      CK_N}
+    {MN2  nmos    1.5   0.15  CK_N     VSS      CK}
+    {MPF1 pmos    0.84  0.15  CK_N     VDD      F_P}
+    {MPF2 pmos    0.84  0.15  OPEN_N   F_P      F_X}
     {MPF3 pmos    0.42  0.15  CK_N     VDD      F_Y}
     {MPF4 pmos    0.42  0.15  F_Y      VDD      OPEN_Q}
     {MNF1 nmos    0.42  0.15  OPEN_N   VSS      F_X}
@@ -179,8 +179,8 @@ dict set CELL_DEVICES window_gate {
     {MNF3 nmos    0.42  0.15  CK_N     VSS      F_M}
     {MNF4 nmos    0.42  0.15  CK_N     F_K      OPEN_Q}
     {MNF5 nmos    0.42  0.15  F_Y      VSS      F_K}
-    {MPG1 pmos    0.42  0.15  CK_N     VDD      G_P}
-    {MPG2 pmos    0.42  0.15  DONE_N   G_P      G_X}
+    {MPG1 pmos    0.84  0.15  CK_N     VDD      G_P}
+    {MPG2 pmos    0.84  0.15  DONE_N   G_P      G_X}
     {MPG3 pmos    0.42  0.15  CK_N     VDD      G_Y}
     {MPG4 pmos    0.42  0.15  G_Y      VDD      DONE_Q}
     {MNG1 nmos    0.42  0.15  DONE_N   VSS      G_X}
@@ -188,6 +188,16 @@ dict set CELL_DEVICES window_gate {
     {MNG3 nmos    0.42  0.15  CK_N     VSS      G_M}
     {MNG4 nmos    0.42  0.15  CK_N     G_K      DONE_Q}
     {MNG5 nmos    0.42  0.15  G_Y      VSS      G_K}
+    {MP30 pmos    1.26  0.15  U1       VDD      G6}
+    {MP31 pmos    1.26  0.15  U2       G6       G9}
+    {MP34 pmos    1.26  0.15  OPEN_Q   G9       RST0}
+    {MP32 pmos    2     0.15  RST0     VDD      RST_N}
+    {MP33 pmos    3     0.15  RST_N    VDD      RST}
+    {MN30 nmos    0.42  0.15  U1       VSS      RST0}
+    {MN31 nmos    0.42  0.15  U2       VSS      RST0}
+    {MN34 nmos    0.42  0.15  OPEN_Q   VSS      RST0}
+    {MN32 nmos    1     0.15  RST0     VSS      RST_N}
+    {MN33 nmos    1.5   0.15  RST_N    VSS      RST}
     {MP51 pmos    0.42  0.5   OPEN_Q   VDD      O_D1}
     {MP52 pmos    0.42  0.5   O_D1     VDD      O_D2}
     {MP53 pmos    0.42  0.5   O_D2     VDD      OPEN_B}
@@ -205,16 +215,6 @@ dict set CELL_DEVICES window_gate {
     {MN62 nmos    0.42  0.5   D_D1     VSS      D_D2}
     {MN63 nmos    0.42  0.15  D_D2     VSS      DONE_B}
     {MN64 nmos    0.84  0.15  DONE_B   VSS      DONE}
-    {MP30 pmos    0.42  0.15  U1       VDD      G6}
-    {MP31 pmos    0.42  0.15  U2       G6       G9}
-    {MP34 pmos    0.42  0.15  OPEN_Q   G9       RST0}
-    {MP32 pmos    2     0.15  RST0     VDD      RST_N}
-    {MP33 pmos    3     0.15  RST_N    VDD      RST}
-    {MN30 nmos    0.42  0.15  U1       VSS      RST0}
-    {MN31 nmos    0.42  0.15  U2       VSS      RST0}
-    {MN34 nmos    0.42  0.15  OPEN_Q   VSS      RST0}
-    {MN32 nmos    1     0.15  RST0     VSS      RST_N}
-    {MN33 nmos    1.5   0.15  RST_N    VSS      RST}
 }
 dict set CELL_DEVICES bias {
     {M11  pmoslvt 2     0.35  EN_N     VBN      IBIAS}
@@ -260,7 +260,7 @@ dict set CELL_PINS detector_first {NODE -0.9 FINISH_N -1.6 OUT 0.9}
 dict set CELL_PINS detector_unit  {XIN 0.9 OUT -0.9}
 dict set CELL_PINS arbiter        {REQ_H 0.6 REQ_L -0.6 WIN_H 2.0 WIN_L -2.0}
 dict set CELL_PINS splitter       {IN MN1.g OPEN 1.6 DONE 2.3 PHASE_H MP7H.d PHASE_L MP7L.d}
-dict set CELL_PINS window_gate    {FAST 0.9 SLOW 1.6 OPEN -3.0 DONE -2.3 RST -7.3 RST_N -6.6}
+dict set CELL_PINS window_gate    {FAST MP1.g SLOW MPS2.g OPEN -3.0 DONE -2.3 RST -7.3 RST_N -6.6}
 dict set CELL_PINS bias           {IBIAS 0.9 EN 1.6 VBN 2.3 VBP 3.0 VDD 3.7 VSS 4.4}
 
 set WIDEST 0

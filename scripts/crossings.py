@@ -82,10 +82,11 @@ def main():
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.rst")
     parser.add_argument("--benches", help="run only these benches, with commas between them; the table reads the others' folders")
+    parser.add_argument("--table-only", action="store_true", help="run nothing and rewrite the table from the run folders")
     arguments = parser.parse_args()
     out_root = Path(arguments.out)
     chosen = arguments.benches.split(",") if arguments.benches else None
-    todo = [run for run in runs() if chosen is None or run[0] in chosen]
+    todo = [run for run in runs() if not arguments.table_only and (chosen is None or run[0] in chosen)]
     with ThreadPoolExecutor(arguments.workers) as pool:
         list(pool.map(lambda run: simulate(run, out_root), todo))
     results = [result(run, out_root) for run in runs()]

@@ -50,82 +50,86 @@ window is taken again, and the code is then held.
 
 ## 4 Results
 
-Every figure below comes from run R4, a whole `signoff run signoff/mikro_toss.toml`
-in the working tree started on 2026-12-23 at 05:33 UTC, and for the corrector,
-sampler and ripple benches from `signoff sim` runs of the same sources started at
-06:09 UTC, because their first runs in R4 lacked the splitter netlist or hit the
-time-out. The bias cell is simulated from its extraction and every other block
-from its schematic, the monitor included (section 5). The monitor's 30 mismatch
-samples are at tt. Limits are the specification's, and rows marked open are listed
-with their reasons in `signoff/pending`.
+Every figure below comes from the clean-clone `.ci/run` of commit 252b577,
+started on 2026-12-23 at 12:47 UTC (the whole `signoff run signoff/mikro_toss.toml`
+inside it). The bias cell is simulated from its extraction and every other block
+from its schematic, the monitor included (section 5). The mismatch samples are
+at tt. Limits are the specification's, and rows marked open are listed with their
+reasons in `signoff/pending`.
 
-| Row                  | Limit          | tt     | ss     | ff     | sf     | fs     | State |
-|----------------------|----------------|--------|--------|--------|--------|--------|-------|
-| function_typical     | works = 1      | 1      |        |        |        |        | met   |
-| function             | works = 1      | 1      | 1      | 1      | 1      | 1      | met   |
-| residual_error (%)   | at most 0.5    | 0.109  | 0.279  | 0.518  | 0.462  | 0.010  | open  |
-| calibration_cycles   | at most 40     | 33     | 33     | 33     | 33     | 33     | met   |
-| power (uW)           | at most 400    | 409    |        |        |        |        | open  |
-| balance_nominal (%)  | at most 0.35   | 0.178  | 0.160  | 0.186  | 0.454  | 0.025  | open  |
-| balance_error (%)    | at most 0.35   | 0.730 (worst of 30) |  |  |  |        | open  |
-| corrector_low (%)    | at most 44     | 40.7   | 39.8   | 42.8   | 40.2   | 39.8   | met   |
-| corrector_high (%)   | at least 56    | 61.6   | 63.0   | 57.9   | 58.9   | 65.3   | met   |
-| corrector_step (%)   | at most 0.25   | 0.582  | 0.503  | 0.396  | 0.526  | 0.658  | open  |
-| corrector_settling (ns) | at most 6   | 5.86   | 7.38   | 5.97   | 5.67   | 6.47   | open  |
-| corrector_mismatch (%) | at most 0.25 | 0.73 (worst of 30) | | |   |        | open  |
-| supply_shift (%)     | at most 0.25   | 0.184 | 0.023 |   |        |        | met |
-| startup (ns)         | at most 1000   | 131    | 159    | 116    | 146    | 133    | met   |
-| enable_function      | works = 1      | 1      | 1      | 1      | 1      | 1      | met   |
-| enable_residual (%)  | at most 0.5    | 0.093  | 0.227  | 0.359  | 0.292  | 0.004  | met   |
-| fire_margin (%)      | at least 10    | -100   | 28.3   | 23.1   | 20.2   | 16.8   | open  |
-| bias_current (uA)    | at most 40     | 10.2   | 9.9    | 10.7   | 9.9    | 10.3   | met   |
-| sampler_asymmetry (ps) | at most 3    | 1.21   | 11.18  | 4.25   | 0.96   | 6.01   | open  |
-| logic_bench          | 0 failures     | 0      |        |        |        |        | met   |
-| logic_reset          | 0 unknowns     | 0      |        |        |        |        | met   |
+| Row                     | Limit          | tt     | ss     | ff     | sf     | fs     | State |
+|-------------------------|----------------|--------|--------|--------|--------|--------|-------|
+| function_typical        | works = 1      | 1      |        |        |        |        | met   |
+| function                | works = 1      | 1      | 1      | 1      | 1      | 1      | met   |
+| residual_error (%)      | at most 0.5    | 0.058  | 0.015  | 0.409  | 0.293  | 0.226  | met   |
+| residual_error_stretch (%) | at most 0.25 | 0.058 | 0.015  | 0.409  | 0.293  | 0.226  | missed (stretch) |
+| calibration_cycles      | at most 40     | 33     | 33     | 33     | 33     | 33     | met   |
+| power (uW)              | at most 400    | 364    |        |        |        |        | met   |
+| balance_nominal (%)     | at most 0.35   | 0.088  | 0.370  | 0.146  | 0.397  | 0.274  | open  |
+| balance_error (%)       | at most 0.35   | 0.814 (worst of 30, 8 above) | | |  |        | open  |
+| corrector_low (%)       | at most 44     | 40.8   | 40.2   | 42.9   | 40.4   | 38.6   | met   |
+| corrector_high (%)      | at least 56    | 61.4   | 62.5   | 57.8   | 58.8   | 65.1   | met   |
+| corrector_step (%)      | at most 0.25   | 0.483  | 0.720  | 0.358  | 0.824  | 1.201  | open  |
+| corrector_settling (ns) | at most 6      | 6.40   | 8.36   | 6.11   | 11.20  | 6.60   | open  |
+| corrector_mismatch (%)  | at most 0.25   | 0.861 (worst of 28 read) | | |    |        | open  |
+| supply_shift (%)        | at most 0.25   | 0.227  | 0.020  |        |        |        | met   |
+| startup (ns)            | at most 1000   | 131    | 159    | 116    | 145    | 133    | met   |
+| enable_function         | works = 1      | 1      | 1      | 1      | 1      | 1      | met   |
+| enable_residual (%)     | at most 0.5    | 0.048  | 0.010  | 0.401  | 0.190  | 0.049  | met   |
+| fire_margin (%)         | at least 10    | 26.7   | 28.2   | 23.1   | 20.3   | 16.4   | met   |
+| bias_current (uA)       | at most 40     | 10.2   | 9.9    | 10.7   | 9.9    | 10.3   | met   |
+| sampler_asymmetry (ps)  | at most 3      | 1.55   | 0.46   | 0.61   | 3.90   | 1.06   | open  |
+| logic_bench             | 0 failures     | 0      |        |        |        |        | met   |
+| logic_reset             | 0 unknowns     | 0      |        |        |        |        | met   |
+
+Two of the 30 corrector_mismatch samples (21 and 30) printed 100 in that run,
+because the bench dropped a duty whose first crossing was reported 17 ps before
+the start of its window, in the time step that holds it. The bench now accepts
+such a crossing. Sample 21 rerun alone reads 0.647%, and the largest of the other
+28 samples is 0.861% (sample 13).
 
 The probability of a one is the calibrated duty plus the sampler's aperture
 asymmetry over the fast period. Both are given in the following table, from the
-same runs (the asymmetry from the sampler bench, the duty from the top bench).
+same run (the asymmetry from the sampler bench, the duty and the fast frequency
+from the top bench).
 
-| Figure                              | tt     | ss     | ff     | sf     | fs     |
-|-------------------------------------|--------|--------|--------|--------|--------|
-| calibrated duty (%)                 | 49.891 | 50.279 | 50.518 | 49.538 | 49.990 |
-| sampler asymmetry over the fast period (%) | +0.030 | +0.215 | -0.097 | +0.025 | -0.142 |
-| probability of a one (%)            | 49.921 | 50.494 | 50.421 | 49.563 | 49.848 |
+| Figure                                     | tt     | ss     | ff     | sf     | fs     |
+|--------------------------------------------|--------|--------|--------|--------|--------|
+| calibrated duty (%)                        | 49.942 | 49.986 | 50.409 | 49.707 | 50.226 |
+| sampler asymmetry (ps)                     | +1.55  | -0.46  | +0.61  | +3.90  | -1.06  |
+| sampler asymmetry over the fast period (%) | +0.039 | -0.009 | +0.014 | +0.102 | -0.025 |
+| probability of a one (%)                   | 49.980 | 49.977 | 50.423 | 49.809 | 50.200 |
 
-Runs of the top bench at every corner and of the ripple bench at tt, made with
-`signoff sim` at 11:48 UTC on the present circuit (lower corrector leg current,
-new sampler switches, wider dump gate in the starver), give a residual of
-0.058% (tt), 0.015% (ss), 0.409% (ff), 0.293% (sf) and 0.226% (fs), a firing
-margin of 16.4% to 28.2%, 364 uW at tt and a supply shift of 0.227% at tt, so
-residual_error, power and fire_margin are met in those runs. A whole
-`signoff run` of the present circuit has not been made yet, and the tables
-above are from R4.
-
-The top bench's other figures from R4 are given in the following table. The
-capture margin is the time that WIN_H and WIN_L stay valid after a slow edge,
-less 1 ns for the calibrator's clock insertion and hold. The firing margin is the
-share of the slow period left after the later chain fires, over every cycle from
-the first voted window.
+The top bench's other figures from the same run are given in the following
+table. The capture margin is the time that WIN_H and WIN_L stay valid after a
+slow edge, less 1 ns for the calibrator's clock insertion and hold. The firing
+margin is the share of the slow period left after the later chain fires, over
+every cycle from the first voted window.
 
 | Figure (top bench)      | tt     | ss     | ff     | sf     | fs     |
 |-------------------------|--------|--------|--------|--------|--------|
-| final_code              | 68     | 71     | 85     | 83     | 55     |
+| final_code              | 72     | 71     | 87     | 85     | 60     |
 | fast_mhz                | 248.8  | 192.7  | 227.9  | 262.7  | 237.0  |
 | slow_mhz                | 20.03  | 15.71  | 20.95  | 20.44  | 21.68  |
-| capture_margin_ns       | 3.87   | 5.44   | 4.05   | 4.06   | 4.17   |
-| fire_margin_pct         | -100   | 28.3   | 23.1   | 20.2   | 16.8   |
-| power_uw                | 409    | 264    | 660    | 326    | 375    |
+| capture_margin_ns       | 3.85   | 5.48   | 3.99   | 3.93   | 4.22   |
+| fire_margin_pct         | 26.7   | 28.2   | 23.1   | 20.3   | 16.4   |
+| power_uw                | 364    | 226    | 594    | 276    | 332    |
 
-At tt every window of the calibration decided, with the later request 32.6 to
-36.5 ns after its slow edge, but one slow cycle after CAL_DONE (2224 ns) took no
-window at all, which gives the firing margin of -100. The edge figure of the
-top bench reads up to 2.4 ns, because the sampler's tracking switches dip the fast
-net at every falling slow edge without crossing mid-supply, so it is not a row.
+Two changes were made after that run, and their figures come from `signoff sim`
+runs of 17:36 to 18:05 UTC and from sweeps run by hand (design notes, sections
+3.17 and 7.9). The window gate drives its drawn wiring, which brings the
+schematic balance point to 0.056% (tt), 0.237% (ss), 0.168% (ff), 0.101% (sf)
+and 0.214% (fs), so balance_nominal is met. The corrector's ramp cascodes are
+longer and its sweep runs from a pulse source at a 10 ps step, which gives a
+largest step of 0.232% (tt), 0.212% (ff), 0.247% (sf) and 0.356% (fs), and
+0.511% worst of 30 mismatch samples, but settling takes 11.3 to 21.3 ns. The
+top bench on both changes calibrates at every corner, with residuals of 0.103%
+(tt), 0.167% (ss), 0.438% (ff), 0.416% (sf) and 0.127% (fs), a firing margin
+of 16.6% to 27.3%, and 391.6 uW at tt.
 
 The model, the decimator, the calibrator's OpenROAD flow and the min-entropy
-stretch row are not built yet. The crossing runs (`make crossings`) have not been
-run on this circuit. Each stands in `signoff/pending`.
+stretch row are not built yet, and each stands in `signoff/pending`. The crossing
+runs are listed in the crossings table, "mikro-toss crossings".
 
 ## 5 Layout
 
@@ -138,22 +142,23 @@ nodes and the arbiter between the two requests. The layout is shown below
 
 ![Drawn monitor](doc/monitor.png)
 
-`signoff run signoff/monitor.toml` judges both cells. The results of its run in a
-clean clone at 06:02 UTC are listed in the following table.
+`signoff run signoff/monitor.toml` judges both cells. The results of its run in
+the clean-clone `.ci/run` of commit 252b577 (12:47 UTC) are listed in the
+following table.
 
 | Check            | Result                                                          |
 |------------------|-----------------------------------------------------------------|
 | DRC              | zero errors in the kit's KLayout deck and Magic's full rules    |
 | LVS              | both cells match their schematics                               |
-| Area             | monitor 26,684 um2, bias 835 um2                                |
-| monitor_balance  | open: the extracted monitor gives no decision at ss and sf (99) |
+| Area             | monitor 25,061 um2, bias 785 um2                                |
+| monitor_balance  | open: 0.128% at tt, no decision (99) at ss, ff and sf, 0.998% at fs |
 | Fault            | crossed_chain (a mislabelled chain pin) caught by LVS           |
 
-The extracted monitor is not yet balanced. With its extraction in the balance
-bench at tt, chain H fires 2.1 ns before chain L at a 49.5% input, because the
-splitter's phase outputs carry 28.6 fF and 33.8 fF of wiring, and the reset ends
-about 6.5 ns later than on the schematic because RST and RST_N carry about 200 fF
-each. The models configuration therefore still simulates the monitor's schematic.
+The extracted monitor is not yet balanced. The window gate's counter nets carry
+57 to 80 fF of wiring, so OPEN comes about 6 ns late at tt and 16 ns late at ss,
+the reset at ff is about 0.9 ns wide, and the splitter's P/N skew puts sf and fs
+about 1% either side of 50% (design notes, section 7.8). The models configuration
+therefore still simulates the monitor's schematic.
 
 ## 6 Build and test
 
