@@ -514,6 +514,17 @@ about 100 to 190 ps after its clock edge, so two cycles at tt counted as misses
 and works read 0. A cycle is now skipped when a fast edge lies within 300 ps of
 the slow edge.
 
+5.6 Supply wave after the gate and corrector changes (open)
+-----------------------------------------------------------
+
+In the clean-clone CI run of commit 848abc9 (18:13 UTC) the calibration under
+the supply wave at ss ended at code 87 against code 92 for the quiet one, a
+shift of 0.645%, while the held code moved by only 0.036% and tt read 0.028%.
+Before the window gate was resized and the corrector's ramp cascodes were
+lengthened, ss read 0.020%. The ripple bench was not run on the changed
+circuit before that CI run, and which of the two changes moves the monitor's
+decisions under the wave has not been found yet.
+
 6 Benches
 =========
 

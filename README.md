@@ -125,7 +125,12 @@ largest step of 0.232% (tt), 0.212% (ff), 0.247% (sf) and 0.356% (fs), and
 0.511% worst of 30 mismatch samples, but settling takes 11.3 to 21.3 ns. The
 top bench on both changes calibrates at every corner, with residuals of 0.103%
 (tt), 0.167% (ss), 0.438% (ff), 0.416% (sf) and 0.127% (fs), a firing margin
-of 16.6% to 27.3%, and 391.6 uW at tt.
+of 16.6% to 27.3%, and 391.6 uW at tt. In the clean-clone CI run of the commit
+that holds both changes (848abc9, 18:13 UTC) the calibration under the supply
+wave at ss ended 0.645% away from the quiet one, so supply_shift is open again,
+and corrector_step read 0.236% (tt), 0.300% (ss), 0.198% (ff), 0.257% (sf) and
+0.360% (fs). That run took 48 minutes for the whole `signoff run`, because the
+10 ps corrector sweep took 20 to 25 minutes a corner beside the other runs.
 
 The model, the decimator, the calibrator's OpenROAD flow and the min-entropy
 stretch row are not built yet, and each stands in `signoff/pending`. The crossing
