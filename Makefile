@@ -10,7 +10,7 @@ CONFIG    := signoff/mikro_toss.toml
 PYTHON    ?= python3
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cells rtl layout layout-png crossings logic-bench main test pytest signoff clean
+.PHONY: all cells rtl layout layout-png datasheet-plots crossings logic-bench main test pytest signoff clean
 
 all: main
 
@@ -65,6 +65,11 @@ build/layout/monitor.gds: layout/monitor.tcl
 layout-png: build/layout/monitor.gds
 	$(PYTHON_EXE) scripts/plot_layout.py $< monitor doc/monitor.png
 
+# Datasheet curves from a signoff run's spec folder, for example
+# make datasheet-plots SPEC=build/signoff/mikro_toss/spec
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py $(SPEC) doc
+
 # -----------------------------------------------------------------------------
 # Logic for d_cosim, and the calibrator's own bench
 # -----------------------------------------------------------------------------
@@ -73,13 +78,21 @@ IVERILOG := iverilog -g2012
 
 rtl: build/rtl/bench_logic.vvp
 
-build/rtl/bench_logic.vvp: rtl/calibrator.sv rtl/calibrator_cosim.sv benches/sequencer.sv benches/bench_logic.sv
+build/rtl/bench_logic.vvp: rtl/reset_sync.sv rtl/calibrator.sv rtl/calibrator_cosim.sv benches/sequencer.sv benches/bench_logic.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -s bench_logic -o $@ $^
 
-build/logic/calibrator_tb.vvp: rtl/calibrator.sv tests/logic/calibrator_tb.sv
+LOGIC     := rtl/reset_sync.sv rtl/calibrator.sv rtl/decimator.sv rtl/mikro_toss_logic.sv
+MODEL     := model/mikro_toss_model.sv
+
+build/logic/logic_tb.vvp: $(LOGIC) $(MODEL) tests/logic/logic_tb.sv
 	@mkdir -p build/logic
 	$(IVERILOG) -o $@ $^
 
-logic-bench: build/logic/calibrator_tb.vvp
-	vvp -n $<
+logic-bench: build/logic/logic_tb.vvp
+	vvp -n $< +cases=tests/cases
+
+# Logic placed, routed and timed at the slow and fast corners
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/flow.py

@@ -877,3 +877,60 @@ of 50), which gives no decision. Attempts that failed on the way:
      - sf lead 0.99 ns against 2.56 ns, but the schematic read 2.57% at sf
    * - narrower V1 driver
      - one window at fs had DONE falling after the reset
+
+8 Model, logic and flow
+=======================
+
+8.1 Parameter names in Icarus
+-----------------------------
+
+The model read its parameter file through a ``case`` statement on the
+parameter's name, and Icarus Verilog stopped with a width error at every
+line, because it compares strings in a ``case`` by their bit width. The names
+are now matched by an ``if`` chain of string comparisons, and a name that
+matches nothing stops the run.
+
+8.2 Planted fault for the model's row
+-------------------------------------
+
+The circuit fault that must move a figure of the model was first sought in
+the sampler, whose aperture asymmetry adds to the probability of a one. Three
+slips were simulated with the sampler bench (``signoff sim`` runs of 23:45 to
+00:00 UTC, 2026-12-23). A replica NMOS drawn 10 times too wide moved the
+asymmetry to +12.4 ps at tt, +13.9 ps at ss and +14.1 ps at ff, which is 0.27%
+to 0.32% of the fast period. That stays inside 0.5% with the calibrated duty
+at most corners, and at ss it cancels the calibrated duty's own error. A weak
+PMOS pass device on D gave -4.6 ps at tt, and a replica footer gated by VSS
+left the sampler without a decision (no clock-to-Q), which would crash the
+model's run rather than fail its row. The planted fault is therefore the
+splitter's trim load on node x instead of y, a misplaced pair of net labels.
+It moves the monitor's flip point to 46.37% at tt (balance bench, 00:00 UTC)
+and the model's calibrated duty with it, so the row model_p_one fails at every
+corner.
+
+8.3 Flow constraints
+--------------------
+
+With the flow's default port buffering, the placer chose a delay cell
+(clkdlybuf4s15_1) on every output, which took about 0.38 ns of the 2 ns that
+CODE is allowed after the slow edge. The outputs are now buffered with
+buf_2. With a hold margin of 0.1 ns the fast corner's extracted hold slack came
+out at 0.093 ns, so the margin is 0.3 ns. A port name misspelt in the SDC
+gave only warnings and a clean flow, so the flow script fails on any timer
+warning. The first constraints gave BIT a clock-to-Q of 0.1 to 0.4 ns, while
+the sampler bench reads 0.92 ns (ff) to 2.31 ns (ss) (model runs of 23:53 to
+00:15 UTC), so BIT now arrives 0.9 to 2.4 ns after the rising edge. The
+decimator takes it on the falling edge, so neither value binds.
+
+8.4 Slow ring too quiet for the entropy row (open)
+--------------------------------------------------
+
+The model's jitter bound gives a min-entropy of 0.14 to 0.22 bit per bit at
+50 kb/s, against the stretch row's 0.99. The .noise estimate of the slow
+ring's thermal period jitter is 32.6 to 39.2 ps, so 400 periods accumulate
+0.65 to 0.78 ns against a fast period of 4 to 5.2 ns, and the first harmonic
+of the sampled square wave survives the jitter's smoothing. The row needs
+about 0.53 fast periods of accumulated jitter (Q of 0.28), which is about
+106 ps a slow period at tt, or about 4,000 slow periods a bit (5 kb/s) with
+the present ring. A noisy starving current for the slow ring, as the plan
+proposes, is not built, because it is a new circuit rather than a repair.

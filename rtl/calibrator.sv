@@ -21,19 +21,9 @@ module calibrator #(
     // Reset synchroniser
     // ---------------------------------------------------------------------
 
-    // Disabling is a reset too, so every enable recalibrates.
-    logic arst_n;
-    logic [1:0] sync;
     logic reset_n;
 
-    assign arst_n = rst_n & en;
-
-    always_ff @(posedge clk or negedge arst_n) begin
-        if (!arst_n) sync <= 2'b00;
-        else         sync <= {sync[0], 1'b1};
-    end
-
-    assign reset_n = sync[1];
+    reset_sync reset (.clk, .rst_n, .en, .reset_n);
 
     // ---------------------------------------------------------------------
     // Search

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_ripple_deck.py  deck assembly of the ripple bench
+# test_decks.py  deck assembly of the command benches
 # =============================================================================
 
 import sys
@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-from ripple import deck, inline  # noqa: E402
+from decks import assemble, inline  # noqa: E402
+from ripple import deck  # noqa: E402
 
 
 def test_includes_are_written_in_place(tmp_path):
@@ -32,3 +33,15 @@ def test_deck_sets_the_mode_and_the_corner_files():
     assert ".param mode=3" in text
     assert ".param mode=1" not in text
     assert not any("$ROOT" in line for line in text)
+
+
+def test_assemble_replaces_a_parameter(tmp_path):
+    (tmp_path / "a.sp").write_text("* title\n.param duty = 0.4952\n.param tslow=50n\n")
+    text = assemble(tmp_path / "a.sp", "h.spice", "n.spice", "* a at 0.51", {"duty": 0.51}).splitlines()
+    assert text == ["* a at 0.51", ".include h.spice", ".include n.spice", ".param duty=0.51", ".param tslow=50n"]
+
+
+def test_assemble_fails_on_a_missing_parameter(tmp_path):
+    (tmp_path / "a.sp").write_text("* title\n.param tslow=50n\n")
+    with pytest.raises(ValueError):
+        assemble(tmp_path / "a.sp", "h.spice", "n.spice", "* a", {"duty": 0.51})

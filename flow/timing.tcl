@@ -1,0 +1,36 @@
+# =============================================================================
+# timing.tcl  routed logic at one library corner
+# =============================================================================
+
+read_liberty $::env(FLOW_LIBERTY)
+read_db $::env(FLOW_ODB)
+
+# -----------------------------------------------------------------------------
+# Parasitics
+# -----------------------------------------------------------------------------
+
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FLOW_RULES)
+write_spef $::env(FLOW_SPEF)
+read_spef $::env(FLOW_SPEF)
+
+# -----------------------------------------------------------------------------
+# Constraints
+# -----------------------------------------------------------------------------
+
+set ::clock_tree_built 1
+source $::env(FLOW_SDC)
+set_propagated_clock [all_clocks]
+set_operating_conditions -analysis_type on_chip_variation
+set sta_recovery_removal_checks_enabled 1
+
+# -----------------------------------------------------------------------------
+# Reports
+# -----------------------------------------------------------------------------
+
+set report $::env(FLOW_REPORT)
+check_setup -verbose > $report
+report_checks -path_delay max -group_path_count 3 -digits 3 >> $report
+report_checks -path_delay min -group_path_count 3 -digits 3 >> $report
+report_worst_slack -max -digits 3 >> $report
+report_worst_slack -min -digits 3 >> $report

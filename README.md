@@ -6,14 +6,16 @@ oscillator near 250 MHz is sampled by a jittery slow ring near 20 MHz, so the
 probability of a one equals the fast signal's duty cycle. At power-up, and after
 every enable, a calibrator clocked by the slow oscillator trims that duty cycle to
 50% through a rising-edge corrector, using a monitor of two same-polarity detector
-chains and an arbiter. The code is then held.
+chains and an arbiter. The code is then held, and a decimator passes one sampled bit
+every 400 slow cycles. The datasheet ("mikro-toss datasheet") gives the operation,
+every result, the model and the entropy estimate in full.
 
 ## 1 Block diagram
 
 ```
  IBIAS ─► bias ─ vbn, vbp ─► fast_osc, corrector, slow_osc, monitor
 
- EN ───► fast_osc ─ fast_raw ─► corrector ─ fast ─┬─► sampler D ─ BIT
+ EN ───► fast_osc ─ fast_raw ─► corrector ─ fast ─┬─► sampler D ─ BIT ─► decimator ─ RND, RND_VALID
                                    ▲              └─► monitor ─ WIN_H, WIN_L ─┐
                                    │ CODE[7:0]                                │
  EN ───► slow_osc ─ CLK_SLOW ──────┼──► sampler clock, monitor window gate    │
@@ -32,11 +34,11 @@ The macro's pins are listed in the following table.
 | EN         | input     | enable; every rising edge starts a new calibration          |
 | RST_N      | input     | reset, active low; must be low while VDD ramps              |
 | CLK_SLOW   | output    | slow oscillator, clock of the calibrator                    |
-| BIT        | output    | sampler output, one raw bit per slow rising edge            |
+| RND        | output    | random bit, valid while RND_VALID is high                   |
+| RND_VALID  | output    | one slow cycle high every 400 slow cycles after calibration |
 | CAL_DONE   | output    | calibration finished, code held                             |
 | CAL_FAULT  | output    | a window gave no decision, or the code ended at 0 or 255    |
-
-RND and RND_VALID belong to the decimator, which is not built yet.
+| BIT        | output    | raw sampler output, one bit per slow rising edge, for test  |
 
 ## 3 Operation
 
@@ -47,6 +49,11 @@ each bit it takes three monitor windows and keeps the bit when at least two say
 the duty is low (chain L first). A window with no decision gives no vote, sets
 CAL_FAULT and is taken again. CAL_DONE rises 33 slow cycles after release when no
 window is taken again, and the code is then held.
+
+The decimator shares that reset. It takes BIT on the slow falling edge, starts
+counting at CAL_DONE and raises RND_VALID for one slow cycle exactly 400 slow
+cycles later, then every 400 cycles. RND_VALID is never asserted before CAL_DONE
+or while CAL_FAULT is set.
 
 ## 4 Results
 
@@ -179,6 +186,9 @@ signed off, so the project is not signed off while `signoff/pending` holds a row
 | `make test`      | runs the Python tests and `signoff run` on every configuration in `signoff/` |
 | `make layout`    | draws the monitor and the bias cell in Magic                          |
 | `make crossings` | runs the block benches and the top bench at the range's crossings, outside CI |
+| `make logic-bench` | runs the calibrator and decimator around the real-number model in Icarus |
+| `make flow`      | places, routes and times the logic with the kit's OpenROAD flow       |
+| `make datasheet-plots SPEC=...` | draws the datasheet's curves from a signoff run's spec folder |
 
 `.ci/run` installs the packages, builds everything from source and calls
 `make test`. The times of run R4 and of the monitor's configuration are listed
@@ -208,9 +218,11 @@ beside 16 other simulations on the 8 cores. The whole CI is not yet within the
 | `cells/`    | leaf cells as xschem schematics                                |
 | `spice/`    | the monitor, the corrector and the analog top as SPICE subcircuits |
 | `layout/`   | the Magic script that draws the monitor and the bias cell      |
-| `rtl/`      | the calibrator and its d_cosim wrapper                         |
+| `rtl/`      | the calibrator, the decimator, their top and the d_cosim wrapper |
+| `model/`    | the real-number model of the macro                             |
+| `flow/`     | the logic's OpenROAD configuration and constraints             |
 | `benches/`  | ngspice benches, the bench sequencer and the crossing corners  |
-| `scripts/`  | measurement, ripple, crossing and layout-picture scripts       |
-| `tests/`    | Python tests, the calibrator's Icarus bench, planted faults    |
+| `scripts/`  | measurement, ripple, model, flow, crossing and plot scripts    |
+| `tests/`    | Python tests, the logic's Icarus bench and its model corners, planted faults |
 | `signoff/`  | sign-off configurations, locked limits and open items          |
-| `doc/`      | design review findings, design notes and the layout picture    |
+| `doc/`      | datasheet with its curves, review findings, design notes, crossings |
