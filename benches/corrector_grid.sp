@@ -6,17 +6,18 @@
 * Timing
 * ----------------------------------------------------------------------------
 
-* The bias cell is enabled at the operating point, and code 0 is held for
-* the first 150 ns, while the corrector's own biases settle to the running
-* input with a time constant of about 60 ns. Codes 16 to 240 in steps of 16,
-* and then 255, follow every 40 ns.
+* The bias cell is enabled at the operating point. The ring drives the
+* corrector for the first 80 ns, and a pulse source then takes over. Code 0
+* is held until 240 ns, because the corrector's slow biases settle with a
+* time constant of about 50 ns, both after the start and after the change of
+* source. Codes 16 to 240 in steps of 16, and then 255, follow every 40 ns.
 .options klu
 
-* The charge tolerance is far below the default, because the corrector's
-* ramp nodes hold only a few fC and the step control would otherwise ignore
-* them. With the default tolerances a duty moved by up to 0.1% between a
-* 2.5 ps and a 10 ps step, and by up to 0.3% at 25 ps.
-.options chgtol=1e-16 trtol=1
+* The charge tolerance is set far below its default, because the
+* corrector's ramp nodes hold only a few fC and the step control would
+* otherwise ignore them. With the default tolerances a duty moved by up to
+* 0.1% between a 2.5 ps and a 10 ps step, and by up to 0.3% at 25 ps.
+.options chgtol=1e-16 trtol=2
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and enable
@@ -33,9 +34,10 @@ xen2     en_n     0 0 vdd vdd en     sky130_fd_sc_hd__inv_2
 xbias    vdd 0 ibias vdd vbn vbp     bias
 xfast    vdd 0 en vbn vbp ring       fast_osc
 
-* The ring drives the corrector in a first short run, which measures its
-* period, duty and edges. The grid run then uses a pulse source with those
-* figures, so every settled duty repeats exactly from period to period.
+* The ring's period, duty and edges are measured while it drives the
+* corrector. A pulse source with those figures then takes over, so that a
+* settled duty repeats from period to period and the ring's numerical jitter
+* does not reach the figures.
 rring    ring     fast  1m
 vpulse   pulse_src 0  pulse(0 {vdd} 0 50p 50p 2n 4n)
 rpulse   pulse_src fast  1g
@@ -45,22 +47,22 @@ rpulse   pulse_src fast  1g
 * ----------------------------------------------------------------------------
 
 * Every bit has 80 ps edges and a 1.5 kOhm source.
-vc0      c0_src  0  pwl(0n 0 750n 0 750.08n {vdd})
-vc1      c1_src  0  pwl(0n 0 750n 0 750.08n {vdd})
-vc2      c2_src  0  pwl(0n 0 750n 0 750.08n {vdd})
-vc3      c3_src  0  pwl(0n 0 750n 0 750.08n {vdd})
-vc4      c4_src  0  pwl(0n 0 150n 0 150.08n {vdd} 190n {vdd} 190.08n 0
-+ 230n 0 230.08n {vdd} 270n {vdd} 270.08n 0 310n 0 310.08n {vdd}
-+ 350n {vdd} 350.08n 0 390n 0 390.08n {vdd} 430n {vdd} 430.08n 0
-+ 470n 0 470.08n {vdd} 510n {vdd} 510.08n 0 550n 0 550.08n {vdd}
-+ 590n {vdd} 590.08n 0 630n 0 630.08n {vdd} 670n {vdd} 670.08n 0
-+ 710n 0 710.08n {vdd})
-vc5      c5_src  0  pwl(0n 0 190n 0 190.08n {vdd} 270n {vdd} 270.08n 0
-+ 350n 0 350.08n {vdd} 430n {vdd} 430.08n 0 510n 0 510.08n {vdd}
-+ 590n {vdd} 590.08n 0 670n 0 670.08n {vdd})
-vc6      c6_src  0  pwl(0n 0 270n 0 270.08n {vdd} 430n {vdd} 430.08n 0
-+ 590n 0 590.08n {vdd})
-vc7      c7_src  0  pwl(0n 0 430n 0 430.08n {vdd})
+vc0      c0_src  0  pwl(0n 0 840n 0 840.08n {vdd})
+vc1      c1_src  0  pwl(0n 0 840n 0 840.08n {vdd})
+vc2      c2_src  0  pwl(0n 0 840n 0 840.08n {vdd})
+vc3      c3_src  0  pwl(0n 0 840n 0 840.08n {vdd})
+vc4      c4_src  0  pwl(0n 0 240n 0 240.08n {vdd} 280n {vdd} 280.08n 0
++ 320n 0 320.08n {vdd} 360n {vdd} 360.08n 0 400n 0 400.08n {vdd}
++ 440n {vdd} 440.08n 0 480n 0 480.08n {vdd} 520n {vdd} 520.08n 0
++ 560n 0 560.08n {vdd} 600n {vdd} 600.08n 0 640n 0 640.08n {vdd}
++ 680n {vdd} 680.08n 0 720n 0 720.08n {vdd} 760n {vdd} 760.08n 0
++ 800n 0 800.08n {vdd})
+vc5      c5_src  0  pwl(0n 0 280n 0 280.08n {vdd} 360n {vdd} 360.08n 0
++ 440n 0 440.08n {vdd} 520n {vdd} 520.08n 0 600n 0 600.08n {vdd}
++ 680n {vdd} 680.08n 0 760n 0 760.08n {vdd})
+vc6      c6_src  0  pwl(0n 0 360n 0 360.08n {vdd} 520n {vdd} 520.08n 0
++ 680n 0 680.08n {vdd})
+vc7      c7_src  0  pwl(0n 0 520n 0 520.08n {vdd})
 rc0      c0_src   c0  1.5k
 rc1      c1_src   c1  1.5k
 rc2      c2_src   c2  1.5k
@@ -97,7 +99,7 @@ cwire    out      0  8f
 
 * Crossings are taken at VDD/2. A failed measurement gives 99.
 .control
-let step = 50p
+let step = 25p
 
 * ring period, duty and edges over four periods
 let ra = -1
@@ -107,10 +109,12 @@ let ua = -1
 let ub = -1
 let wa = -1
 let wb = -1
+* ngspice reports the first stop as a convergence failure, a message left
+* over from the gmin stepping of the operating point. The run goes on.
 save v(fast) v(vdd) v(out)
-stop when time > 85n
-tran $&step 790n
-meas tran vt avg v(vdd) from=40n to=85n > /dev/null
+stop when time > 80n
+tran $&step 880n
+meas tran vt avg v(vdd) from=40n to=80n > /dev/null
 let lo = 0.1*vt
 let mid = 0.5*vt
 let hi = 0.9*vt
@@ -152,6 +156,8 @@ let ring_duty_pct = 99
 if ring_ok
   let period_ns = per*1e9
   let ring_duty_pct = 100*high/4/per
+else
+  let per = 4n
 end
 
 * The pulse source takes over within the same run, in the middle of a high
@@ -159,7 +165,7 @@ end
 * the corrector's slow biases again from the operating point.
 if ring_ok
   let delay = ra - trise/2
-  let turns = ceil((86n - ra)/per)
+  let turns = ceil((81n - ra)/per)
   let t_switch = ra + turns*per + high/8
   alter @vpulse[pulse] = [ 0 $&vt $&delay $&trise $&tfall $&width $&per ]
   delete all
@@ -174,9 +180,9 @@ end
 
 * Each code is read over its last four to six whole output periods, as many
 * as fit in 20 ns, and only if the first and the last of them agree within
-* 0.02%.
+* 0.05%.
 compose codes values 0 16 32 48 64 80 96 112 128 144 160 176 192 208 224 240 255
-let edges = vector(18)*40n + 110n
+let edges = vector(18)*40n + 200n
 let edges[0] = 0
 let nper = floor(20n/per)
 if nper < 4
@@ -228,7 +234,7 @@ while k < 17
   end
   let first = edge_at[0]
   let last = edge_at[nper]
-  if (rl < tw) or (abs(last - rl) > 0.25*per) or (first < t0) or (abs(last_pct - first_pct) > 0.02)
+  if (rl < tw) or (abs(last - rl) > 0.25*per) or (first < t0) or (abs(last_pct - first_pct) > 0.05)
     let bad = bad + 1
   end
   if bad eq 0

@@ -12,7 +12,7 @@ xbias    vdd 0 ibias vdd vbn vbp     bias
 * Starvers
 * ----------------------------------------------------------------------------
 
-* Both drains are held at VDD/2, where the ring's stages spend their edges.
+* drains held at VDD/2
 vmid     mid      0  {vdd/2}
 
 * typed copy of the slow ring's NMOS starver (xm6 of slow_osc)
@@ -38,11 +38,14 @@ hp       noise_p  0  vsp  1
 * ----------------------------------------------------------------------------
 
 * The default solver is kept for .noise, because KLU breaks it.
-* Each spectrum is fitted as S_white + K/f through two points: the floor at
-* 1 GHz, which must lie within 10% of the value at 316 MHz, and 10 kHz. The
-* kit's flicker falls as about 1/f^0.84, so K is read at 10 kHz, near the
-* middle of the flicker region, and K/f departs from the spectrum by a
-* factor of about two at 100 Hz and at 1 MHz.
+
+* Each spectrum is fitted as S_white + K/f through two points, the floor at
+* 1 GHz and the value at 10 kHz. The floor must lie within 10% of the value
+* at 316 MHz. It is not read at 100 MHz, where noise from the bias cell
+* still adds 20 to 40% to the PMOS starver's spectrum. The kit's flicker
+* falls as about 1/f^0.84, so K is read near the middle of the flicker
+* region, and K/f departs from the spectrum by a factor of about two at
+* 100 Hz and at 1 MHz.
 .control
 noise v(noise_n) iref dec 10 1 1g
 noise v(noise_p) iref dec 10 1 1g

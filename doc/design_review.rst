@@ -39,8 +39,11 @@ yet says so.
      - high
      - Reset starts from the slow edge synchronised into the fast domain, at
        least 3 ns later.
-     - ``top`` figure capture_margin_ns at every corner. The flow's hold check
-       is not built yet.
+     - ``top`` figure capture_margin_ns at every corner, and the ``flow``
+       bench's hold check (rows flow_slack_slow and flow_slack_fast), whose
+       constraints hold WIN_H and WIN_L valid 4.8 ns after the edge and give
+       BIT its clock-to-Q of 0.9 to 2.4 ns. BIT is registered on the slow
+       falling edge by the decimator.
    * - R3
      - A falling stage matched to code 128 leaves the range at +4.7% and
        -11.4%, failing corrector_high.
@@ -55,7 +58,9 @@ yet says so.
      - high
      - Corrector edges under 40 ps, and the splitter's input stage copies the
        sampler's D stage.
-     - ``top`` figure edge_ps. The model's aperture term is not built yet.
+     - ``top`` figure edge_ps, and the model's probability of a one, which
+       adds the sampler bench's asymmetry over the fast period (row
+       model_p_one at every corner).
    * - R5
      - An N-type unit starved from VBN stops near 0.1 V and never fires.
      - medium
@@ -76,19 +81,24 @@ yet says so.
      - The entropy budget could not reach 0.99 with a plain weak ring.
      - medium
      - Budget per corner with a noisy starving current in the slow ring.
-     - Not covered yet. The min_entropy stretch row waits for the model.
+     - Stretch row min_entropy (``model`` bench) at every corner, labelled
+       an estimate. It prints 0.14 to 0.22, because the slow ring is still a
+       plain weak ring (open item slow_ring_noise).
    * - R9
      - Enable did not re-arm the calibration, so a stale code was kept.
      - high
      - Calibrator reset on RST_N and EN together, released through a
        two-stage synchroniser.
-     - ``logic`` bench (EN toggle case) and ``startup`` bench.
+     - ``logic`` bench (EN toggle case, for the calibrator and the
+       decimator, which share the reset) and ``startup`` bench.
    * - R10
      - A failed calibration still gave valid bits.
      - high
      - A window with no decision sets CAL_FAULT and is taken again. CAL_FAULT
        is set at a final code of 0 or 255.
-     - ``logic`` bench (end stops, window with no decision, dead monitor).
+     - ``logic`` bench around the model (end stops, window with no
+       decision, dead monitor), which fails any RND_VALID before CAL_DONE or
+       with CAL_FAULT set.
    * - R11
      - The firing point scales with threshold over supply and reaches the next
        slow edge at ss.
@@ -161,7 +171,9 @@ shortest simulation that would show it, where the part exists.
      - medium
      - The decimator's counter starts at CAL_DONE, and the first RND_VALID
        comes 400 slow cycles later.
-     - Not built yet. The rule is in the decimator's open item.
+     - ``logic`` bench around the model (first bit after calibration and
+       after enable, 400 slow edges after CAL_DONE, at three model
+       corners).
 
 3 Review of the first circuit
 =============================
@@ -189,6 +201,8 @@ findings are listed in the following table.
      - Row sampler_asymmetry (``sampler`` bench) at every corner. Open:
        3.90 ps at sf and at most 1.55 ps elsewhere in the CI run of commit
        252b577 (12:47 UTC), which moves the probability of a one by 0.10%.
+       The model adds the asymmetry over the fast period to the probability
+       of a one (row model_p_one at every corner).
    * - R19
      - An off corrector leg floats, so the duty settles over about 40 ns
        after a code change and depends on the path (code 127 reads 52.76%
