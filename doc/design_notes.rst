@@ -925,12 +925,49 @@ decimator takes it on the falling edge, so neither value binds.
 8.4 Slow ring too quiet for the entropy row (open)
 --------------------------------------------------
 
-The model's jitter bound gives a min-entropy of 0.14 to 0.22 bit per bit at
+In the clean-clone CI run of commit 0d32ec8 (started 01:11 UTC, 2026-12-24)
+the model's jitter bound gives a min-entropy of 0.138 to 0.222 bit per bit at
 50 kb/s, against the stretch row's 0.99. The .noise estimate of the slow
 ring's thermal period jitter is 32.6 to 39.2 ps, so 400 periods accumulate
-0.65 to 0.78 ns against a fast period of 4 to 5.2 ns, and the first harmonic
-of the sampled square wave survives the jitter's smoothing. The row needs
-about 0.53 fast periods of accumulated jitter (Q of 0.28), which is about
-106 ps a slow period at tt, or about 4,000 slow periods a bit (5 kb/s) with
-the present ring. A noisy starving current for the slow ring, as the plan
-proposes, is not built, because it is a new circuit rather than a repair.
+0.65 to 0.78 ns against a fast period of 3.8 to 5.2 ns, and the first
+harmonic of the sampled square wave survives the jitter's smoothing. With the
+model's bias at each corner the row needs a Q of 0.27 to 0.32, which is 104 ps
+of thermal jitter a slow period at tt and 100 to 146 ps over the corners
+(3.1 to 3.7 times the estimate), or 3,800 to 5,500 slow periods a bit (about
+4 kb/s) with the present ring. A noisy starving current for the slow ring, as
+the plan proposes, is not built, because it is a new circuit rather than a
+repair.
+
+8.5 Corrector grid and the charge tolerance
+-------------------------------------------
+
+The model's corrector grid first ran the ring and the pulse source as two
+simulations, as the settling bench does. After the restart the corrector's
+slow biases (a time constant of about 50 ns) needed about 160 ns for code 0
+to come within 0.01%, and the deck no longer fitted in 3 minutes. With code 0
+ended at 150 ns it was still up to 0.065% low at fs. The pulse source now
+takes over from the ring within the one run, and code 0 is held to 240 ns.
+
+With ngspice's default tolerances a grid duty moved by up to 0.3% between a
+25 ps and a 10 ps step and by up to 0.1% between 10 ps and 2.5 ps, because the
+corrector's ramp nodes hold only a few fC, below the default charge
+tolerance, so the step control never sees them. With ``chgtol=1e-16`` and
+``trtol=2`` the grid at 25 ps lies within 0.019% of the same deck at 10 ps
+and within 0.025% of a 2.5 ps run with default tolerances at tt, in 135 to
+162 s a corner. The corrector's other benches still run with default
+tolerances (open item corrector_bench_tolerance).
+
+8.6 Starver noise estimate
+--------------------------
+
+The starver noise bench reads the NMOS starver's white noise as about 2.2
+times 4kT gm (gm 43.4 uS at tt), because the kit's NMOS thermal-noise model
+(tnoimod = 1) gives that excess, and the PMOS starver's as 0.87 times. A
+scratch run with tnoimod = 0 gave 0.68 and 0.73. The kit's value is kept, so
+the jitter estimate is on the high side, which flatters the entropy figure.
+Below a few MHz almost all of the PMOS starver's noise enters through VBP
+from the bias cell's mirror and is common to every starver, so the model's
+flicker term, which takes the ten starvers as independent, can be low by up
+to a factor of five for that part. Flicker is carried by the model but is not
+credited as entropy, so the jitter bound, the lower of the two entropy figures
+at every corner, does not depend on it.

@@ -121,10 +121,13 @@ def model_against_transistors(folders, spec, axes):
     model, transistors = [], []
     for corner in CORNERS:
         model.append(figures(read(folders[corner] / "command.log")).get("model_duty_pct", np.nan))
-        tops = [folder for folder in sorted((spec / "top").glob(f"{corner}_mode_0*"))]
-        transistors.append(figures(read(tops[0] / "post.log")).get("duty_pct", np.nan) if tops else np.nan)
-    if np.isnan(model).any():
-        raise PlotError("a model run printed no calibrated duty")
+        tops = [folder for folder in sorted((spec / "top").glob(f"{corner}*"))
+                if folder.name == corner or folder.name.startswith(f"{corner}_mode_0")]
+        if not tops:
+            raise PlotError(f"no top run at {corner} under {spec / 'top'}")
+        transistors.append(figures(read(tops[0] / "post.log")).get("duty_pct", np.nan))
+    if np.isnan(model).any() or np.isnan(transistors).any():
+        raise PlotError("a model or top run printed no calibrated duty")
     positions = np.arange(len(CORNERS))
     axes.bar(positions - 0.2, np.array(model) - 50, 0.4, color="tab:blue", label="model")
     axes.bar(positions + 0.2, np.array(transistors) - 50, 0.4, color="grey", label="transistors")

@@ -32,6 +32,7 @@ def raw_waves(codes):
     return waves
 
 
+# signoff run names the top bench's folders by corner alone, signoff sim adds the mode
 def spec_tree(root, codes=(128, 64, 96, 80, 72)):
     for corner in CORNERS:
         model = root / "model" / corner
@@ -43,7 +44,7 @@ def spec_tree(root, codes=(128, 64, 96, 80, 72)):
         balance = root / "balance" / corner
         balance.mkdir(parents=True)
         (balance / "run.log").write_text("".join(f"phase {k}: flip {50 + 0.01 * k} %, leads 1, 2 and 3 ps\n" for k in range(8)))
-        top = root / "top" / f"{corner}_mode_0.0"
+        top = root / "top" / (corner if corner in ("tt", "ff") else f"{corner}_mode_0.0")
         top.mkdir(parents=True)
         (top / "post.log").write_text("duty_pct = 49.9\n")
     (root / "model" / "tt" / "top").mkdir()
