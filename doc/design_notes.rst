@@ -971,3 +971,14 @@ flicker term, which takes the ten starvers as independent, can be low by up
 to a factor of five for that part. Flicker is carried by the model but is not
 credited as entropy, so the jitter bound, the lower of the two entropy figures
 at every corner, does not depend on it.
+
+8.7 Corrector-leg fault not counted
+-----------------------------------
+
+The planted corrector fault (leg 4 built as a pair of units instead of a
+quad) raised the largest step to 0.88% to 1.70% at every corner in the
+clean-clone CI run of commit 0d32ec8 (01:11 UTC), against 0.198% to 0.360%
+without it. signoff counted no catch, because corrector_step already misses
+without the fault at ss, sf and fs, and the five 10 ps sweeps of the fault
+took about 37 minutes of that CI. The patch is kept, and the fault is listed
+as open until corrector_step is met.

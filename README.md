@@ -57,91 +57,79 @@ or while CAL_FAULT is set.
 
 ## 4 Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 252b577,
-started on 2026-12-23 at 12:47 UTC (the whole `signoff run signoff/mikro_toss.toml`
-inside it). The bias cell is simulated from its extraction and every other block
-from its schematic, the monitor included (section 5). The mismatch samples are
-at tt. Limits are the specification's, and rows marked open are listed with their
-reasons in `signoff/pending`.
+Every figure below comes from the clean-clone CI run of commit 714564e, started on
+2026-12-24 at 02:48 UTC (the whole `signoff run signoff/mikro_toss.toml` inside it).
+The earlier CI run of commit 0d32ec8 (01:11 UTC) printed the same figures.
+The bias cell is simulated from its extraction and every other block from its
+schematic, the monitor included, so residual_error, which the specification asks of
+the extracted monitor, is met on the schematic only. The mismatch samples are at tt.
+Model rows come from the real-number model on block-simulated parameters. Limits are
+the specification's or the project's own, and rows marked open are listed with their
+reasons in `signoff/pending`. The datasheet ("mikro-toss datasheet", section 4) gives
+the same table with the corners and the source of every row.
 
-| Row                     | Limit          | tt     | ss     | ff     | sf     | fs     | State |
-|-------------------------|----------------|--------|--------|--------|--------|--------|-------|
-| function_typical        | works = 1      | 1      |        |        |        |        | met   |
-| function                | works = 1      | 1      | 1      | 1      | 1      | 1      | met   |
-| residual_error (%)      | at most 0.5    | 0.058  | 0.015  | 0.409  | 0.293  | 0.226  | met   |
-| residual_error_stretch (%) | at most 0.25 | 0.058 | 0.015  | 0.409  | 0.293  | 0.226  | missed (stretch) |
-| calibration_cycles      | at most 40     | 33     | 33     | 33     | 33     | 33     | met   |
-| power (uW)              | at most 400    | 364    |        |        |        |        | met   |
-| balance_nominal (%)     | at most 0.35   | 0.088  | 0.370  | 0.146  | 0.397  | 0.274  | open  |
-| balance_error (%)       | at most 0.35   | 0.814 (worst of 30, 8 above) | | |  |        | open  |
-| corrector_low (%)       | at most 44     | 40.8   | 40.2   | 42.9   | 40.4   | 38.6   | met   |
-| corrector_high (%)      | at least 56    | 61.4   | 62.5   | 57.8   | 58.8   | 65.1   | met   |
-| corrector_step (%)      | at most 0.25   | 0.483  | 0.720  | 0.358  | 0.824  | 1.201  | open  |
-| corrector_settling (ns) | at most 6      | 6.40   | 8.36   | 6.11   | 11.20  | 6.60   | open  |
-| corrector_mismatch (%)  | at most 0.25   | 0.861 (worst of 28 read) | | |    |        | open  |
-| supply_shift (%)        | at most 0.25   | 0.227  | 0.020  |        |        |        | met   |
-| startup (ns)            | at most 1000   | 131    | 159    | 116    | 145    | 133    | met   |
-| enable_function         | works = 1      | 1      | 1      | 1      | 1      | 1      | met   |
-| enable_residual (%)     | at most 0.5    | 0.048  | 0.010  | 0.401  | 0.190  | 0.049  | met   |
-| fire_margin (%)         | at least 10    | 26.7   | 28.2   | 23.1   | 20.3   | 16.4   | met   |
-| bias_current (uA)       | at most 40     | 10.2   | 9.9    | 10.7   | 9.9    | 10.3   | met   |
-| sampler_asymmetry (ps)  | at most 3      | 1.55   | 0.46   | 0.61   | 3.90   | 1.06   | open  |
-| logic_bench             | 0 failures     | 0      |        |        |        |        | met   |
-| logic_reset             | 0 unknowns     | 0      |        |        |        |        | met   |
-
-Two of the 30 corrector_mismatch samples (21 and 30) printed 100 in that run,
-because the bench dropped a duty whose first crossing was reported 17 ps before
-the start of its window, in the time step that holds it. The bench now accepts
-such a crossing. Sample 21 rerun alone reads 0.647%, and the largest of the other
-28 samples is 0.861% (sample 13).
+| Row                        | Limit         | tt     | ss     | ff     | sf     | fs     | State |
+|----------------------------|---------------|--------|--------|--------|--------|--------|-------|
+| function_typical           | works = 1     | 1      |        |        |        |        | met   |
+| function                   | works = 1     | 1      | 1      | 1      | 1      | 1      | met   |
+| residual_error (%)         | at most 0.5   | 0.103  | 0.167  | 0.438  | 0.416  | 0.127  | met on the schematic monitor |
+| residual_error_stretch (%) | at most 0.25  | 0.103  | 0.167  | 0.438  | 0.416  | 0.127  | missed at ff and sf (stretch) |
+| calibration_cycles         | at most 40    | 33     | 33     | 33     | 33     | 33     | met   |
+| power (uW)                 | at most 400   | 391.6  |        |        |        |        | met   |
+| balance_error (%)          | at most 0.35  | 0.694 (worst of 30, 4 above) | | |  |        | open  |
+| balance_nominal (%)        | at most 0.35  | 0.056  | 0.237  | 0.168  | 0.101  | 0.214  | met   |
+| corrector_low (%)          | at most 44    | 39.81  | 35.33  | 42.76  | 35.29  | 39.67  | met   |
+| corrector_high (%)         | at least 56   | 60.52  | 61.10  | 56.83  | 57.63  | 62.36  | met   |
+| corrector_step (%)         | at most 0.25  | 0.236  | 0.300  | 0.198  | 0.257  | 0.360  | open  |
+| corrector_settling (ns)    | at most 6     | 14.45  | 11.33  | 11.67  | 21.28  | 14.46  | open  |
+| corrector_mismatch (%)     | at most 0.25  | 0.511 (worst of 30, 8 above) | | |  |        | open  |
+| supply_shift (%)           | at most 0.25  | 0.028  | 0.645  |        |        |        | open  |
+| startup (ns)               | at most 1000  | 130.7  | 158.6  | 116.4  | 145.5  | 132.6  | met   |
+| enable_function            | works = 1     | 1      | 1      | 1      | 1      | 1      | met   |
+| enable_residual (%)        | at most 0.5   | 0.197  | 0.168  | 0.422  | 0.361  | 0.211  | met   |
+| fire_margin (%)            | at least 10   | 26.6   | 27.3   | 23.0   | 18.8   | 16.6   | met   |
+| bias_current (uA)          | at most 40    | 10.20  | 9.88   | 10.66  | 9.89   | 10.30  | met   |
+| sampler_asymmetry (ps)     | at most 3     | 1.55   | 0.46   | 0.61   | 3.90   | 1.06   | open  |
+| model_agreement (%)        | at most 0.15  | 0.049  |        |        |        |        | met (model) |
+| model_p_one (%)            | at most 0.5   | 0.016  | 0.224  | 0.164  | 0.075  | 0.068  | met (model) |
+| min_entropy (bit/bit)      | at least 0.99 | 0.210  | 0.140  | 0.138  | 0.222  | 0.179  | missed (stretch, model estimate) |
+| logic_bench                | 0 failures    | 0      |        |        |        |        | met   |
+| logic_reset                | 0 unknowns    | 0      |        |        |        |        | met   |
+| flow_violations            | 0             | 0      |        |        |        |        | met   |
+| flow_slack_slow (ns)       | at least 0    | 0.542  |        |        |        |        | met   |
+| flow_slack_fast (ns)       | at least 0    | 0.303  |        |        |        |        | met   |
 
 The probability of a one is the calibrated duty plus the sampler's aperture
-asymmetry over the fast period. Both are given in the following table, from the
-same run (the asymmetry from the sampler bench, the duty and the fast frequency
-from the top bench).
+asymmetry over the fast period. Both are given in the following table for the whole
+circuit on transistors (top and sampler benches), beside the model's figure, from
+the same run.
 
 | Figure                                     | tt     | ss     | ff     | sf     | fs     |
 |--------------------------------------------|--------|--------|--------|--------|--------|
-| calibrated duty (%)                        | 49.942 | 49.986 | 50.409 | 49.707 | 50.226 |
+| calibrated duty (%)                        | 49.897 | 50.167 | 50.439 | 49.584 | 50.127 |
 | sampler asymmetry (ps)                     | +1.55  | -0.46  | +0.61  | +3.90  | -1.06  |
 | sampler asymmetry over the fast period (%) | +0.039 | -0.009 | +0.014 | +0.102 | -0.025 |
-| probability of a one (%)                   | 49.980 | 49.977 | 50.423 | 49.809 | 50.200 |
+| probability of a one, transistors (%)      | 49.935 | 50.158 | 50.452 | 49.687 | 50.102 |
+| probability of a one, model (%)            | 49.984 | 49.776 | 50.164 | 50.075 | 50.068 |
 
-The top bench's other figures from the same run are given in the following
-table. The capture margin is the time that WIN_H and WIN_L stay valid after a
-slow edge, less 1 ns for the calibrator's clock insertion and hold. The firing
-margin is the share of the slow period left after the later chain fires, over
-every cycle from the first voted window.
+The top bench's other figures from the same run are given in the following table.
+The capture margin is the time that WIN_H and WIN_L stay valid after a slow edge,
+less 1 ns for the logic's clock insertion and hold.
 
 | Figure (top bench)      | tt     | ss     | ff     | sf     | fs     |
 |-------------------------|--------|--------|--------|--------|--------|
-| final_code              | 72     | 71     | 87     | 85     | 60     |
-| fast_mhz                | 248.8  | 192.7  | 227.9  | 262.7  | 237.0  |
+| final_code              | 79     | 93     | 94     | 109    | 70     |
+| fast_mhz                | 248.9  | 192.7  | 227.9  | 262.7  | 237.0  |
 | slow_mhz                | 20.03  | 15.71  | 20.95  | 20.44  | 21.68  |
-| capture_margin_ns       | 3.85   | 5.48   | 3.99   | 3.93   | 4.22   |
-| fire_margin_pct         | 26.7   | 28.2   | 23.1   | 20.3   | 16.4   |
-| power_uw                | 364    | 226    | 594    | 276    | 332    |
+| capture_margin_ns       | 3.60   | 5.09   | 3.80   | 3.61   | 3.88   |
+| power_uw                | 391.6  | 240.5  | 625.9  | 292.3  | 359.5  |
 
-Two changes were made after that run, and their figures come from `signoff sim`
-runs of 17:36 to 18:05 UTC and from sweeps run by hand (design notes, sections
-3.17 and 7.9). The window gate drives its drawn wiring, which brings the
-schematic balance point to 0.056% (tt), 0.237% (ss), 0.168% (ff), 0.101% (sf)
-and 0.214% (fs), so balance_nominal is met. The corrector's ramp cascodes are
-longer and its sweep runs from a pulse source at a 10 ps step, which gives a
-largest step of 0.232% (tt), 0.212% (ff), 0.247% (sf) and 0.356% (fs), and
-0.511% worst of 30 mismatch samples, but settling takes 11.3 to 21.3 ns. The
-top bench on both changes calibrates at every corner, with residuals of 0.103%
-(tt), 0.167% (ss), 0.438% (ff), 0.416% (sf) and 0.127% (fs), a firing margin
-of 16.6% to 27.3%, and 391.6 uW at tt. In the clean-clone CI run of the commit
-that holds both changes (848abc9, 18:13 UTC) the calibration under the supply
-wave at ss ended 0.645% away from the quiet one, so supply_shift is open again,
-and corrector_step read 0.236% (tt), 0.300% (ss), 0.198% (ff), 0.257% (sf) and
-0.360% (fs). That run took 48 minutes for the whole `signoff run`, because the
-10 ps corrector sweep took 20 to 25 minutes a corner beside the other runs.
-
-The model, the decimator, the calibrator's OpenROAD flow and the min-entropy
-stretch row are not built yet, and each stands in `signoff/pending`. The crossing
-runs are listed in the crossings table, "mikro-toss crossings".
+The logic (calibrator and decimator, 247 instances) takes 61.4 uW at tt and 20 MHz
+in the flow's power report, beside the analog macro's 391.6 uW. The model's
+min-entropy is an estimate from the slow ring's .noise figures: the plain weak ring's
+33 to 39 ps of thermal jitter a period is 3.1 to 3.7 times too little for 0.99 at
+50 kb/s (datasheet, section 7). The crossing runs are listed in the crossings table,
+"mikro-toss crossings".
 
 ## 5 Layout
 
@@ -155,22 +143,21 @@ nodes and the arbiter between the two requests. The layout is shown below
 ![Drawn monitor](doc/monitor.png)
 
 `signoff run signoff/monitor.toml` judges both cells. The results of its run in
-the clean-clone `.ci/run` of commit 252b577 (12:47 UTC) are listed in the
-following table.
+the clean-clone CI run of commit 714564e (02:48 UTC) are listed in the following
+table.
 
 | Check            | Result                                                          |
 |------------------|-----------------------------------------------------------------|
 | DRC              | zero errors in the kit's KLayout deck and Magic's full rules    |
 | LVS              | both cells match their schematics                               |
 | Area             | monitor 25,061 um2, bias 785 um2                                |
-| monitor_balance  | open: 0.128% at tt, no decision (99) at ss, ff and sf, 0.998% at fs |
+| monitor_balance  | open: 0.150% at tt, no decision (99) at ss, 0.692% at ff, 5.17% at sf, 0.513% at fs |
 | Fault            | crossed_chain (a mislabelled chain pin) caught by LVS           |
 
-The extracted monitor is not yet balanced. The window gate's counter nets carry
-57 to 80 fF of wiring, so OPEN comes about 6 ns late at tt and 16 ns late at ss,
-the reset at ff is about 0.9 ns wide, and the splitter's P/N skew puts sf and fs
-about 1% either side of 50% (design notes, section 7.8). The models configuration
-therefore still simulates the monitor's schematic.
+The extracted monitor is not yet balanced. The window gate's wiring sets the window's
+timing, and the splitter's node loads and the starver's late cut let chain H lead at
+ss and sf (design notes, sections 7.8 and 7.9). The models configuration therefore
+still simulates the monitor's schematic.
 
 ## 6 Build and test
 
@@ -191,25 +178,34 @@ signed off, so the project is not signed off while `signoff/pending` holds a row
 | `make datasheet-plots SPEC=...` | draws the datasheet's curves from a signoff run's spec folder |
 
 `.ci/run` installs the packages, builds everything from source and calls
-`make test`. The times of run R4 and of the monitor's configuration are listed
-in the following table. They were measured in the working tree on this machine's
-8 cores, with three design runs of two simulations each beside them for part of
-R4.
+`make test`. The time of the last clean-clone CI run, on this machine's 8 cores with
+an empty HOME, is listed in the following table. The core-minutes are the machine's
+busy CPU time over the run, read from the kernel's counters, with nothing else
+running beside it.
 
-| Run                                         | Wall time  | CPU time   |
-|---------------------------------------------|------------|------------|
-| `.ci/run` in a clean clone of commit 252b577, started 12:47 UTC | 34.6 min (2076 s) |  |
-| `signoff run signoff/mikro_toss.toml` (R4)  | 30.8 min   | 168 min    |
-| `signoff run signoff/monitor.toml`          | 2.4 min    | 9 min      |
-| longest single runs: top at ss and ff       | 10 to 13 min  |            |
-| ripple at ss (two runs side by side)        | 24 min  |            |
+| Run (commit 714564e, started 02:48 UTC)          | Wall time           | Core-minutes |
+|--------------------------------------------------|---------------------|--------------|
+| `.ci/run` in a clean clone                       | 66.3 min (3976 s)   | 444          |
+| `signoff run signoff/mikro_toss.toml`, spec check| 48.0 min (2878 s)   |              |
+| its faults check (3 faults)                      | 16.5 min (992 s)    |              |
+| `signoff run signoff/monitor.toml`               | about 2 min         |              |
 
-R4 did not finish the ripple bench within its 12-minute time-out, and its
-corrector and sampler benches failed on a missing netlist, so a whole CI run takes
-longer than R4 by about 140 CPU minutes, an estimated 45 to 50 minutes in all on
-8 cores, which has not been measured. The ripple bench's 24 minutes were measured
-beside 16 other simulations on the 8 cores. The whole CI is not yet within the
-30 minutes that the plan aims at (listed in `signoff/pending`).
+The longest single runs, from the run folders of the CI run of commit 0d32ec8
+(01:11 UTC, same benches and figures), are given in the following table.
+
+| Run                                   | Wall time  |
+|---------------------------------------|------------|
+| corrector sweep at ss (10 ps step)    | 22.9 min   |
+| ripple at ss (two simulations)        | 17.3 min   |
+| model at tt (with its top run)        | 15.0 min   |
+| top at ss                             | 12.1 min   |
+
+The whole CI is far over the 30 minutes that the plan aims at on 8 cores and over
+the 180 core-minutes that a machine of 2 cores can run within CI's 120 minutes
+(listed as ci_time in `signoff/pending`). The spec check's runs take about 360
+run-minutes by their folders' times: top 105 (10 runs), corrector 98, balance 37,
+model 36 (plus its parallel block runs), ripple 34 (two simulations each),
+corrector_mismatch 26 and the rest 25.
 
 ## 7 Files
 
