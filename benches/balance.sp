@@ -176,8 +176,10 @@ while pass < 3
     end
   end
 
-  * steps from the first run's leads, with three times the ideal gain's
-  * guess and at least 0.2% of duty; only the result is interpolated
+  * steps from the first run's leads, with ten times the ideal gain's
+  * guess and at least 0.2% of duty; only the result is interpolated. The
+  * finish current is about five window currents, so the real gain is about
+  * a fifth of the ideal one.
   if pass = 0
     let lead_max = vecmax(lead[0,7])
     let lead_min = vecmin(lead[0,7])
@@ -185,8 +187,8 @@ while pass < 3
     if window_first lt 1e-9
       let window_first = 20e-9
     end
-    let step_down = 3*lead_max/(2*window_first)
-    let step_up = -3*lead_min/(2*window_first)
+    let step_down = 10*lead_max/(2*window_first)
+    let step_up = -10*lead_min/(2*window_first)
     if step_down lt 0.002
       let step_down = 0.002
     end

@@ -13,22 +13,20 @@ C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=RST}
 C {devices/ipin.sym} -400 -100 0 0 {name=p6 lab=RST_N}
 C {devices/opin.sym} -300 -60 0 0 {name=p7 lab=OUT}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MF W=3 L=4 nf=1 model=pfet_01v8 spiceprefix=X}
-T {finish current, fully on and long, so its matching is set by its area at a low gm/Id} 40 -120 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MF W=6 L=3 nf=1 model=pfet_01v8 spiceprefix=X}
+T {finish current of about five window currents, long so its matching is set by its area at a low gm/Id} 40 -120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=finish}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=FINISH_N}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=NODE}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l4 lab=VDD}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MC W=4 L=4 nf=1 model=pfet_01v8 spiceprefix=X}
-T {node capacitor, held in inversion over the whole ramp} 440 -120 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 420 -130 0 1 {name=l5 lab=VDD}
-C {devices/lab_pin.sym} 380 -100 0 0 {name=l6 lab=NODE}
-C {devices/lab_pin.sym} 420 -70 0 1 {name=l7 lab=VDD}
-C {devices/lab_pin.sym} 420 -100 0 1 {name=l8 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=CU[79:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+T {node capacitor of the fast ring's own 1 um MIM units, so the node tracks the ring's period over the capacitor corners} 440 -120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 -130 0 1 {name=l5 lab=NODE}
+C {devices/lab_pin.sym} 400 -70 0 1 {name=l7 lab=VSS}
 
 C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MR W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-T {clears the node from VDD within the half-period reset} 840 -120 0 0 0.2 0.2 {}
+T {clears the node within the half-period reset} 840 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l9 lab=NODE}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l10 lab=RST}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l11 lab=VSS}
@@ -104,3 +102,9 @@ C {devices/lab_pin.sym} -20 500 0 0 {name=l50 lab=fb}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l52 lab=VSS}
 
+C {sky130_fd_pr/pfet_01v8.sym} 400 500 0 0 {name=MX W=6 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+T {cuts the finish once the unit has fired, so the node stops near the threshold} 440 480 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 470 0 1 {name=l53 lab=VDD}
+C {devices/lab_pin.sym} 380 500 0 0 {name=l54 lab=fb}
+C {devices/lab_pin.sym} 420 530 0 1 {name=l55 lab=finish}
+C {devices/lab_pin.sym} 420 500 0 1 {name=l56 lab=VDD}

@@ -339,8 +339,8 @@ leg met fs and tt (0.20% to 0.27%) but left the legs 0.29 V of headroom at ss.
 4 Monitor
 =========
 
-4.1 Sense gate as the integrating capacitor
--------------------------------------------
+4.1 Sense gate as the integrating capacitor (replaced)
+------------------------------------------------------
 
 The first unit used the sense device's gate as its node capacitor, and the chain
 fired 15 ns after the window because gate capacitance jumps at inversion. A small
@@ -457,6 +457,57 @@ with both gate outputs on time, so that error lies in the splitter and starver
 path. In the whole circuit at fs the capture margin fell from 4.17 to 1.44 ns,
 because the reset starts earlier. It was not run at the other corners nor on
 the schematic balance bench, so the previous window gate is kept.
+
+4.14 Chains firing inside the window at the ring's longest period
+-----------------------------------------------------------------
+
+With slow devices and high passives at 1.98 V and 125 C the whole circuit
+calibrated to code 78 and a duty of 51.653%, with every vote decided and
+CAL_FAULT low (top bench, 18:56 to 19:36 UTC, 2026-12-24). The fast ring runs
+there at 189 MHz, so the window of five periods lasts about 26 ns and each
+first node gathers a third more charge than at 250 MHz. Driven at 5.29 ns
+with 50% duty, chain L's first unit fired 1.15 ns before DONE in every window,
+so the order of the phases inside the window decided. With ff devices and
+high passives at 1.98 V and 125 C (6.02 ns) both chains fired 5.5 to 8 ns
+before DONE.
+
+The period spread comes mostly from the ring's 1 um MIM capacitors, whose
+perimeter term makes them 1.75 times larger at the high corner than at the
+low one. The window current already equals the ring's starving current, so
+the charge a period follows the ring's capacitance, while the first node was
+a MOS capacitor and the sense threshold an NMOS threshold that falls by about
+0.15 V from -40 C to 125 C. Across the crossings the node at DONE read 0.51
+to 1.30 times the sense threshold.
+
+The node capacitor is now 80 units of the ring's own 1 um MIM capacitor, so
+the node follows the ring over the capacitor corners. The monitor driven at
+the ring's own period of seven cases, from ss with low passives at 1.62 V and
+-40 C (3.27 ns) to ff with high passives at 1.98 V and 125 C (6.02 ns), reads
+0.29 to 0.46 V on the first nodes at DONE against thresholds of 0.60 to
+0.77 V, and the first request comes 4.4 to 11.6 ns after DONE (schematic,
+runs of 19:45 to 20:00 UTC). The finish source is W = 6 um, L = 3 um,
+about five window currents, so the finish stays within the time of the old
+one from a lower start, and a series switch cuts it once the unit has fired,
+so the node stops near the threshold instead of charging to VDD. A finish of
+W = 6 um, L = 2 um fired about 2.5 ns earlier but gave about a third of the
+old lead a unit of duty, and one of L = 4 um left the fs corner a firing
+margin near 10% in the monitor bench. The finish term of the lead is about
+half of what it was, so the arbiter's own offset weighs about twice as much.
+
+The whole circuit now calibrates to 49.923% (code 59) with slow devices at
+1.98 V and 125 C, and to 50.059% (code 95) with ff devices and high passives
+at 1.98 V and 125 C, where it read 53.336% before (top bench in the crossing
+runs, 23:02 to 23:45 UTC, schematic monitor). At tt the macro takes about
+374 uW against 391.6 uW, because the first nodes no longer charge to VDD in
+every cycle.
+
+The balance point under mismatch is worse, 0.925% worst of 30 samples at tt
+(8 above 0.35%) against 0.694% (4 above), because the larger node and the
+longer finish from a lower start give the sense device's threshold and the
+finish current more weight against the window's lead. A finish source of
+W = 12 um, L = 6 um read 0.866% (7 above) and was not kept, because its gain
+did not repay a second pass over the corners (balance bench, 30 samples at tt,
+22:07 to 22:50 UTC).
 
 5 Whole circuit
 ===============

@@ -268,3 +268,10 @@ findings are listed in the following table.
        the other runs, so the case is open.
      - README table of the CI time and its longest runs. The clean-clone CI of
        commit 252b577 took 34.6 minutes.
+   * - R34
+     - At ss, 1.98 V and 125 C a chain fires before DONE, and the
+       calibration settles at 51.65%.
+     - high
+     - First nodes of the ring's MIM units, a stronger finish cut after
+       firing.
+     - Row residual_slow_hot (``top`` bench).

@@ -48,8 +48,8 @@ dict set CELL_DEVICES detector_first {
     {MIP  pmos    2     0.15  SENSE    VDD      FB}
     {MK   pmos    0.42  4     FB       VDD      SENSE}
     {MP   pmos    1     0.15  RST_N    VDD      SENSE}
-    {MC   pmos    4     4     NODE     VDD      VDD}
-    {MF   pmos    3     4     FINISH_N VDD      NODE}
+    {MX   pmos    6     0.15  FB       VDD      FINISH}
+    {MF   pmos    6     3     FINISH_N FINISH   NODE}
     {MR   nmos    2     0.15  RST      VSS      NODE}
     {MS   nmos    10    2     NODE     VSS      SENSE}
 }
@@ -252,6 +252,11 @@ dict set CELL_DEVICES arbiter {
     {N1L nmos 0.5  0.15 REQ_L VSS X_L}
 }
 
+# MIM capacitor arrays below a cell's tracks: top plate net, bottom plate net,
+# columns and rows of 1 um units, the fast ring's own unit
+set CELL_CAPS [dict create]
+dict set CELL_CAPS detector_first {NODE VSS 10 8}
+
 # Pins reached from the top cell: net and x (negative from the right edge), or
 # a device's source, gate or drain
 set CELL_PINS [dict create]
@@ -357,6 +362,46 @@ proc tap {kind x y_to} {
     set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
     rect $implant $x 0 [expr {$x + 0.41}] 0.6
     contact_column $contact [expr {$x + 0.205}] 0 0.6 $y_to
+}
+
+# Array of 1 um MIM units below a cell, at its right end: bottom plate one metal3 sheet
+# rising to the bottom net's track, top plates joined by a metal4 sheet that
+# rises to the top net's track. Unrelated metal3 stays 1.34 um from the units.
+proc capacitor_array {width lowest top_y top_span bottom_y columns rows pin_xs} {
+    set unit 1.0
+    set pitch 1.84
+    set array_width [expr {$columns * $pitch - 0.84}]
+    set x0 [expr {$width - 0.7 - $array_width}]
+    set y1 [expr {$lowest - 1.9}]
+    set y0 [expr {$y1 - $rows * $pitch + 0.84}]
+    rect m3 [expr {$x0 - 0.14}] [expr {$y0 - 0.14}] [expr {$x0 + $array_width + 0.14}] [expr {$y1 + 0.14}]
+    for {set column 0} {$column < $columns} {incr column} {
+        for {set row 0} {$row < $rows} {incr row} {
+            set ux [expr {$x0 + $column * $pitch}]
+            set uy [expr {$y0 + $row * $pitch}]
+            rect mimcap $ux $uy [expr {$ux + $unit}] [expr {$uy + $unit}]
+            rect mimcc [expr {$ux + 0.2}] [expr {$uy + 0.2}] [expr {$ux + 0.8}] [expr {$uy + 0.8}]
+        }
+    }
+    rect m4 $x0 $y0 [expr {$x0 + $array_width}] $y1
+
+    # the top riser at the middle of its net's track, the bottom one 2 um aside,
+    # both clear of the pins' columns
+    lassign $top_span span0 span1
+    set top_x [expr {($span0 + $span1) / 2.0}]
+    set bottom_x [expr {$top_x < $width / 2.0 ? $top_x + 2.0 : $top_x - 2.0}]
+    foreach x [list $top_x $bottom_x] {
+        if {$x < $x0 + 0.3 || $x > $x0 + $array_width - 0.3} { error "capacitor riser outside its array" }
+        foreach pin_x $pin_xs {
+            if {abs($pin_x - $x) < 1.0} { error "capacitor riser beside a pin" }
+        }
+    }
+    via2 $top_x $top_y
+    via3 $top_x $top_y
+    rect m3 [expr {$top_x - 0.17}] [expr {$top_y - 0.4}] [expr {$top_x + 0.17}] [expr {$top_y + 0.4}]
+    rect m4 [expr {$top_x - 0.2}] $y1 [expr {$top_x + 0.2}] $top_y
+    via2 $bottom_x $bottom_y
+    rect m3 [expr {$bottom_x - 0.2}] $y1 [expr {$bottom_x + 0.2}] $bottom_y
 }
 
 # -----------------------------------------------------------------------------
@@ -526,6 +571,14 @@ proc leaf_cell {name devices pins} {
         if {$joined && ![info exists high($net)]} {
             rect m2 0 [expr {$COMMON_HIGH($net) - $TRACK/2}] $width [expr {$COMMON_HIGH($net) + $TRACK/2}]
         }
+    }
+
+    # capacitor array, below every track and pin
+    global CELL_CAPS
+    if {[dict exists $CELL_CAPS $name]} {
+        lassign [dict get $CELL_CAPS $name] top bottom columns rows
+        capacitor_array $width [tcl::mathfunc::min {*}[lmap {net y} [array get low] {set y}]] \
+            $low($top) $extent(low.$top) $low($bottom) $columns $rows [lmap {pin x} $pin_places {set x}]
     }
 
     # pins: a via stack up to metal3 on the net's track
