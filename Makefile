@@ -28,8 +28,17 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed in turn
 signoff: cells rtl layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 # -----------------------------------------------------------------------------
 # Cell netlists from the schematics

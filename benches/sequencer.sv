@@ -4,10 +4,11 @@
 
 `timescale 1ns / 1ps
 
-// Mode 0: release RST_N, calibrate, run ten slow cycles.
+// Mode 0: release RST_N, calibrate, run five slow cycles, enough for the
+// duty and the power window of the top bench's measurement.
 // Mode 1: as mode 0, then switch the supply wave on at the held code.
 // Mode 2: RST_N high throughout, raise EN with the bias at zero, calibrate,
-// run ten slow cycles.
+// run five slow cycles.
 // Mode 3: the supply wave on from the start, calibrate under it.
 module sequencer (
     input  logic slow,
@@ -19,7 +20,7 @@ module sequencer (
     output logic finished = 1'b0
 );
 
-    localparam int RUN_CYCLES    = 10;
+    localparam int RUN_CYCLES    = 5;
     localparam int WINDOW_CYCLES = 8;
     localparam int TIMEOUT       = 64;
 

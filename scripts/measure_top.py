@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from waveform import WaveformError, crossings, duty_cycle, level_at, read_raw, transition_time, vector  # noqa: E402
 
 DUTY_PERIODS = 32          # fast periods in the residual-duty window
-POWER_CYCLES = 8           # slow cycles in the power window
+POWER_CYCLES = 4           # slow cycles in the power window
 LOGIC_CAPTURE_NS = 1.0     # clock insertion plus hold of the calibrator's registers
 FIRST_VOTED_CYCLE = 7      # slow cycles after release before the first window the search reads
 SAMPLER_APERTURE = 300e-12 # the sampler takes D up to about 190 ps after its clock edge (sampler bench, fs)

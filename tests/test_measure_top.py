@@ -23,7 +23,8 @@ DONE = FIRST_EDGE + 32 * SLOW + 0.5e-9
 
 def run(duty=0.496, code=75, fault=False, current=100e-6, win_hold=4e-9, fire_h=38e-9, fire_l=40e-9, from_enable=False,
         done=DONE):
-    time = np.arange(0, DONE + 10.5 * SLOW, 5e-12)
+    # five slow cycles after CAL_DONE, as the bench's sequencer runs
+    time = np.arange(0, DONE + 5.5 * SLOW, 5e-12)
     fast = square(time, 4e-9, duty, VDD, edge=40e-12, delay=1.0e-9)
     slow = square(time, SLOW, 0.5, VDD, edge=60e-12, delay=FIRST_EDGE)
     edges = FIRST_EDGE + SLOW * np.arange(0, int(time[-1] / SLOW))
@@ -128,6 +129,13 @@ def test_sampler_miss_clears_works():
     figures = measure(waves, VDD)
     assert figures["sampler_misses"] >= 1
     assert figures["works"] == 0
+
+
+def test_too_few_cycles_for_the_power_window_fail():
+    waves = run()
+    kept = waves["time"] < DONE + 4.2 * SLOW
+    with pytest.raises(WaveformError):
+        measure({name: wave[kept] for name, wave in waves.items()}, VDD)
 
 
 def test_missing_vector_fails():
