@@ -145,10 +145,12 @@ set, so a failed calibration gives no bits.
 4 Results
 =========
 
-Every figure below comes from the clean-clone CI run of commit 714564e
-(started 2026-12-24 02:48 UTC), in which ``signoff run
+Every figure below comes from the clean-clone CI run of commit b368ec4
+(started 2026-12-25 04:44 UTC), in which ``signoff run
 signoff/mikro_toss.toml`` ran every bench at the five corners of the
-following table. The bias cell is simulated from its extraction and every
+following table, and the top bench once more with slow devices and high
+passives at 1.98 V and 125 C (row residual_slow_hot), where the fast ring
+runs at its longest period of the range. The bias cell is simulated from its extraction and every
 other block from its schematic, the monitor included, so residual_error,
 which the specification asks of the extracted monitor, is met on the
 schematic only. Mismatch samples (30 fixed seeds) are at tt. Rows marked open
@@ -225,22 +227,31 @@ The rows and their figures at each corner are listed in the following table.
      - met
    * - residual_error (%)
      - at most 0.5
-     - 0.103
-     - 0.167
-     - 0.438
-     - 0.416
-     - 0.127
+     - 0.187
+     - 0.169
+     - 0.125
+     - 0.262
+     - 0.135
      - schematic
      - met on the schematic monitor
    * - residual_error_stretch (%)
      - at most 0.25
-     - 0.103
-     - 0.167
-     - 0.438
-     - 0.416
-     - 0.127
+     - 0.187
+     - 0.169
+     - 0.125
+     - 0.262
+     - 0.135
      - schematic
-     - missed at ff and sf (stretch)
+     - missed at sf (stretch)
+   * - residual_slow_hot (%)
+     - at most 0.5
+     - .
+     - 0.077
+     - .
+     - .
+     - .
+     - schematic
+     - met at 1.98 V and 125 C
    * - calibration_cycles
      - at most 40
      - 33
@@ -252,7 +263,7 @@ The rows and their figures at each corner are listed in the following table.
      - met
    * - power (uW)
      - at most 400
-     - 391.6
+     - 374.4
      - .
      - .
      - .
@@ -261,7 +272,7 @@ The rows and their figures at each corner are listed in the following table.
      - met
    * - balance_error (%)
      - at most 0.35
-     - 0.694 (worst of 30, 4 above)
+     - 0.925 (worst of 30, 8 above)
      - .
      - .
      - .
@@ -270,11 +281,11 @@ The rows and their figures at each corner are listed in the following table.
      - open
    * - balance_nominal (%)
      - at most 0.35
-     - 0.056
-     - 0.237
-     - 0.168
-     - 0.101
-     - 0.214
+     - 0.053
+     - 0.118
+     - 0.134
+     - 0.048
+     - 0.194
      - schematic
      - met
    * - corrector_low (%)
@@ -324,8 +335,8 @@ The rows and their figures at each corner are listed in the following table.
      - open
    * - supply_shift (%)
      - at most 0.25
-     - 0.028
-     - 0.645
+     - 0.029
+     - 0.306
      - .
      - .
      - .
@@ -351,20 +362,20 @@ The rows and their figures at each corner are listed in the following table.
      - met
    * - enable_residual (%)
      - at most 0.5
-     - 0.197
-     - 0.168
-     - 0.422
-     - 0.361
-     - 0.211
+     - 0.083
+     - 0.251
+     - 0.014
+     - 0.392
+     - 0.130
      - schematic
      - met
    * - fire_margin (%)
      - at least 10
-     - 26.6
-     - 27.3
-     - 23.0
-     - 18.8
-     - 16.6
+     - 26.1
+     - 17.8
+     - 22.6
+     - 16.7
+     - 13.8
      - schematic
      - met
    * - bias_current (uA)
@@ -387,7 +398,7 @@ The rows and their figures at each corner are listed in the following table.
      - open
    * - model_agreement (%)
      - at most 0.15
-     - 0.049
+     - 0.132
      - .
      - .
      - .
@@ -397,8 +408,8 @@ The rows and their figures at each corner are listed in the following table.
    * - model_p_one (%)
      - at most 0.5
      - 0.016
-     - 0.224
-     - 0.164
+     - 0.116
+     - 0.103
      - 0.075
      - 0.068
      - model
@@ -406,8 +417,8 @@ The rows and their figures at each corner are listed in the following table.
    * - min_entropy (bit/bit)
      - at least 0.99
      - 0.210
-     - 0.140
-     - 0.138
+     - 0.142
+     - 0.139
      - 0.222
      - 0.179
      - model, estimate
@@ -474,11 +485,11 @@ from the top and sampler benches of the same run, beside the model's figure.
      - sf
      - fs
    * - calibrated duty (%)
-     - 49.897
-     - 50.167
-     - 50.439
-     - 49.584
-     - 50.127
+     - 49.813
+     - 49.831
+     - 50.125
+     - 49.738
+     - 50.135
    * - sampler asymmetry (ps)
      - +1.55
      - -0.46
@@ -492,15 +503,15 @@ from the top and sampler benches of the same run, beside the model's figure.
      - +0.102
      - -0.025
    * - probability of a one, transistors (%)
-     - 49.935
-     - 50.158
-     - 50.452
-     - 49.687
-     - 50.102
+     - 49.852
+     - 49.822
+     - 50.139
+     - 49.840
+     - 50.110
    * - probability of a one, model (%)
      - 49.984
-     - 49.776
-     - 50.164
+     - 49.884
+     - 50.103
      - 50.075
      - 50.068
 
@@ -519,13 +530,13 @@ margin is the time that WIN_H and WIN_L stay valid after a slow edge, less
      - sf
      - fs
    * - final code
-     - 79
-     - 93
-     - 94
-     - 109
+     - 78
+     - 90
+     - 88
+     - 110
      - 70
    * - fast ring (MHz)
-     - 248.9
+     - 248.8
      - 192.7
      - 227.9
      - 262.7
@@ -537,11 +548,11 @@ margin is the time that WIN_H and WIN_L stay valid after a slow edge, less
      - 20.44
      - 21.68
    * - capture margin (ns)
-     - 3.60
-     - 5.09
-     - 3.80
-     - 3.61
-     - 3.88
+     - 3.53
+     - 5.17
+     - 3.81
+     - 3.44
+     - 3.86
    * - edge at the sampler input (ps)
      - 68
      - 87
@@ -549,19 +560,19 @@ margin is the time that WIN_H and WIN_L stay valid after a slow edge, less
      - 83
      - 84
    * - power (uW)
-     - 391.6
-     - 240.5
-     - 625.9
-     - 292.3
-     - 359.5
+     - 374.4
+     - 234.1
+     - 589.5
+     - 287.6
+     - 347.2
 
 5 Calibration curves
 ====================
 
 The curves below are drawn by ``scripts/plot_datasheet.py`` (``make
 datasheet-plots``) from the run folders of the clean-clone CI run of commit
-0d32ec8 (started 2026-12-24 01:11 UTC), whose figures are identical to those
-of section 4. The corrector's transfer
+b368ec4 (started 2026-12-25 04:44 UTC), the run of section 4. The corrector's
+transfer
 at the corners comes from the model bench's corrector grid, which reads each
 code after it has settled.
 
@@ -663,9 +674,10 @@ period, which gives sigma. Flicker moves the period's mean and is carried by
 the model, but it is not credited as entropy.
 
 The model's figures in the same run are listed in the following table. The
-model calibrates to within two codes of the transistors at tt, and its
-calibrated duty lies 0.049% from theirs. At the other corners, where the
-specification does not compare them, the two differ by up to 0.39% (sf). The
+model calibrates to within three codes of the transistors at tt (81 against
+78), and its calibrated duty lies 0.132% from theirs. At the other corners,
+where the specification does not compare them, the two differ by up to
+0.235% (sf). The
 model takes the settled duty of each code, while in the whole circuit the
 corrector settles 11 to 21 ns after a code change (corrector_settling), into
 the window; that cause has not been separated by a run.
@@ -693,27 +705,27 @@ the window; that cause has not been separated by a run.
      - 48.92
      - 46.13
    * - balance point Db (%)
-     - 49.962
-     - 49.821
-     - 50.152
-     - 50.035
-     - 50.189
+     - 49.967
+     - 49.931
+     - 50.102
+     - 50.010
+     - 50.174
    * - final code
      - 81
-     - 91
-     - 91
+     - 92
+     - 90
      - 118
      - 72
    * - calibrated duty (%)
      - 49.946
-     - 49.785
-     - 50.150
+     - 49.893
+     - 50.089
      - 49.973
      - 50.093
    * - probability of a one (%)
      - 49.984
-     - 49.776
-     - 50.164
+     - 49.884
+     - 50.103
      - 50.075
      - 50.068
    * - thermal jitter sigma (ps, estimate)
@@ -758,20 +770,20 @@ estimates are printed, and the lower is the row's figure.
      - 677
    * - most-common-value estimate
      - 0.995
-     - 0.988
-     - 0.990
+     - 0.991
+     - 0.992
      - 0.995
      - 0.993
    * - jitter bound
      - 0.210
-     - 0.140
-     - 0.138
+     - 0.142
+     - 0.139
      - 0.222
      - 0.179
    * - min_entropy (estimate)
      - 0.210
-     - 0.140
-     - 0.138
+     - 0.142
+     - 0.139
      - 0.222
      - 0.179
 
@@ -821,8 +833,8 @@ clock-to-Q of 0.9 to 2.4 ns, and require CODE within 2 ns of the edge. The
      - 247, 38 of them flip-flops
      - with taps and buffers after routing, die 6,362 um2
 
-The logic's 61.4 uW comes in addition to the analog macro's 391.6 uW at tt,
-which the power row holds.
+The logic's 61.4 uW comes in addition to the analog macro's 374.4 uW at tt,
+which the power row holds with the monitor's schematic.
 
 8.2 Layout
 ----------
@@ -831,14 +843,17 @@ The monitor (splitter, window gate, starver, both chains and the arbiter) and
 the bias cell are drawn by one Magic script. The chains are interleaved H1 L1
 H2 L2 H3 L3 H4 L4, so every link of chain H has a twin of equal length in
 chain L, the starver is centred between the two first nodes and the arbiter
-between the two requests. The drawn monitor is shown below.
+between the two requests. Each first unit carries its node capacitor as an
+array of 80 of the fast ring's own 1 um MIM capacitors below the chain's
+tracks, so the node follows the ring over the capacitor corners. The drawn
+monitor is shown below.
 
 .. image:: monitor.png
    :width: 90%
 
 The drawn cells are judged by their own configuration. Its results in the
-clean-clone CI run of commit 714564e (02:48 UTC) are listed in the following
-table.
+clean-clone CI run of commit b368ec4 (2026-12-25, 04:44 UTC) are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -851,9 +866,9 @@ table.
    * - LVS
      - monitor and bias cell match their schematics
    * - Area
-     - monitor 25,061 um2, bias 785 um2
+     - monitor 31,134 um2, bias 785 um2
    * - monitor_balance (extracted)
-     - 0.150% (tt), no decision (ss), 0.692% (ff), 5.17% (sf), 0.513% (fs), open
+     - 0.166% (tt), no decision (ss and ff), 5.93% (sf), 0.086% (fs), open
    * - Fault
      - crossed_chain (a mislabelled chain pin) caught by LVS
 
@@ -875,11 +890,11 @@ project's open-items list gives each one's reason and attempts in full.
      - Figure
      - Reason
    * - balance_error
-     - 0.694% worst of 30 (4 above 0.35%)
-     - the monitor's steering switches and the dump of its shared window current set about 0.3% sigma
+     - 0.925% worst of 30 (8 above 0.35%)
+     - the monitor's steering switches and the dump of its shared window current set about 0.3% sigma, and the larger MIM first nodes give the sense threshold and the finish current more weight
    * - supply_shift at ss
-     - 0.645%
-     - the supply wave's phase decides the votes of a bit at ss
+     - 0.306%
+     - the calibration under the wave ends two codes below the quiet one at ss
    * - corrector_step
      - 0.300% (ss), 0.257% (sf), 0.360% (fs)
      - each leg that switches on loses a part of an LSB where the ramp cascode has little headroom
@@ -893,17 +908,20 @@ project's open-items list gives each one's reason and attempts in full.
      - 3.90 ps at sf
      - the track-and-hold sampler is not single-phase clocked
    * - monitor_balance, extracted monitor
-     - 5.17% at sf, no decision at ss
+     - 5.93% at sf, no decision at ss and ff
      - the drawn window gate's wiring sets the balance, so every bench still simulates the monitor's schematic
    * - residual_error on the extracted monitor
      - met on the schematic only
      - waits for the drawn monitor's balance
    * - min_entropy (stretch)
-     - 0.138 to 0.222
+     - 0.139 to 0.222
      - the slow ring is a plain weak ring (section 7)
    * - corrector-leg fault
      - caught with steps of 0.88% to 1.70%, not counted
      - signoff counts no catch on corrector_step while that row misses without the fault
+   * - planted splitter slip on the model's row
+     - caught on balance_nominal in CI
+     - a catch on model_p_one reruns the model's whole-circuit calibration, which CI's time does not allow
    * - CI time
      - see the project's README
      - the runs of a whole CI add up to more than the 180 core-minutes that a 2-core machine allows

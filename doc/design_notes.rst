@@ -122,7 +122,7 @@ Units 4 um wide put enough overlap capacitance on the unit-leg bias that leg
 switching kicked it by about 40 mV. The units are 0.5 um wide.
 
 3.8 Slow settling after a code change (replaced)
---------------------------------------------
+------------------------------------------------
 
 After a code change the duty settles over about 40 ns (code 15 to 16 reads
 45.8% in the first period and 43.2% later), which gives the large steps and the
@@ -137,14 +137,14 @@ the rising delay grows. Both must change before the settling fix can be kept,
 so the first cut stays as it is.
 
 3.9 Leg thresholds at the cross corners (replaced)
-----------------------------------------------
+--------------------------------------------------
 
 The kit's corner threshold shift scales with a device's total width, so legs of
 different finger counts shift by 13 to 18 mV against each other at sf and fs.
 Repeated unit instances would remove it at about five times the CPU time.
 
 3.10 Sampler evaluate device (replaced)
-----------------------------
+---------------------------------------
 
 With a 1 um clocked evaluate device the aperture asymmetry was 44 ps, because a
 late rising D still discharged the first node. An 8 um evaluate device with a
@@ -394,7 +394,7 @@ At ff the arbiter disagreed with leads of about 6 ps from its own offset. The
 balance bench requires agreement only for leads over 10 ps (0.025% of duty).
 
 4.9 Mismatch of the first unit (replaced)
-----------------------------------------
+-----------------------------------------
 
 With an 80 um2 low-threshold starver, the 30-sample balance run reached 1.33%,
 because the starver's current sigma is about 0.8% at that area (matching
@@ -694,6 +694,35 @@ The ripple bench at ss still takes about 14 minutes beside the other runs,
 against 12 minutes for a run, and it cannot be split because the row
 supply_shift takes the larger of its two shifts.
 
+On the machine of the clean-clone CI run of commit b368ec4 (2026-12-25, 04:44
+UTC) the benches ran about 3.5 times slower than in the runs above: the top
+bench at tt took more than 24 minutes of CPU alone, against 6.9, and 22 to 27
+minutes beside seven other runs. The spec check of that run took 95.8 minutes.
+Its faults check runs each planted fault's rows in a copy on two cores, and the
+splitter slip's row model_p_one reran the model at all five corners, with its
+whole-circuit calibration at tt, so the whole CI took 122.0 minutes (7320 s,
+846 core-minutes at normal priority), past CI's 120 minutes. That run carried
+two changes for time. The top bench ends five slow cycles after CAL_DONE
+instead of ten and takes the power over four cycles, which reads within 0.15%
+of eight at every corner with the calibration unchanged, and the two
+configurations run side by side (the monitor's took 6 minutes beside the
+other). The splitter slip is now judged on balance_nominal (section 8.2), a
+faults run of five short balance runs, which took 5.7 minutes in the same CI
+for the crossed-input fault, so the whole CI should take about 102 minutes; it
+was not run whole again.
+
+Tried and not kept, in scratch runs of 04:11 to 04:42 UTC: ngspice's device
+bypass (``bypass=1``) made 500 ns of the top bench 8% faster but moved the fast
+ring's edges by 1.2 ns against the default, and the corrector sweep at a 25 ps
+step with ``chgtol=1e-16`` took longer over its first microsecond than the
+10 ps sweep with the default tolerances.
+
+The whole-circuit calibrations set the floor. The spec check holds sixteen of
+them (five top runs from reset, five from EN, residual_slow_hot, four ripple
+runs and the model's run at tt), each 20 to 40 minutes on this machine, which
+together exceed the 180 core-minutes of the budget, so the budget is out of
+reach without fewer or shorter calibrations.
+
 6.8 Balance bench vectors
 -------------------------
 
@@ -957,7 +986,12 @@ model's run rather than fail its row. The planted fault is therefore the
 splitter's trim load on node x instead of y, a misplaced pair of net labels.
 It moves the monitor's flip point to 46.37% at tt (balance bench, 00:00 UTC)
 and the model's calibrated duty with it, so the row model_p_one fails at every
-corner.
+corner. CI's faults check judges the slip on balance_nominal instead (3.65% at
+tt, 6.89% at ss and 2.33% at ff with the slip, ``signoff sim`` runs of a patched
+copy, 03:13 to 03:17 UTC, 2026-12-25), because a rerun of the model at every
+corner with its whole-circuit calibration at tt does not fit CI's time on the
+present machine (section 6.7); the catch on the model's own row is an open
+item.
 
 8.3 Flow constraints
 --------------------

@@ -57,9 +57,10 @@ or while CAL_FAULT is set.
 
 ## 4 Results
 
-Every figure below comes from the clean-clone CI run of commit 714564e, started on
-2026-12-24 at 02:48 UTC (the whole `signoff run signoff/mikro_toss.toml` inside it).
-The earlier CI run of commit 0d32ec8 (01:11 UTC) printed the same figures.
+Every figure below comes from the clean-clone CI run of commit b368ec4, started on
+2026-12-25 at 04:44 UTC (the whole `signoff run signoff/mikro_toss.toml` inside it).
+The own row residual_slow_hot runs the top bench with slow devices and high passives
+at 1.98 V and 125 C, where the fast ring runs at its longest period of the range.
 The bias cell is simulated from its extraction and every other block from its
 schematic, the monitor included, so residual_error, which the specification asks of
 the extracted monitor, is met on the schematic only. The mismatch samples are at tt.
@@ -72,27 +73,28 @@ the same table with the corners and the source of every row.
 |----------------------------|---------------|--------|--------|--------|--------|--------|-------|
 | function_typical           | works = 1     | 1      |        |        |        |        | met   |
 | function                   | works = 1     | 1      | 1      | 1      | 1      | 1      | met   |
-| residual_error (%)         | at most 0.5   | 0.103  | 0.167  | 0.438  | 0.416  | 0.127  | met on the schematic monitor |
-| residual_error_stretch (%) | at most 0.25  | 0.103  | 0.167  | 0.438  | 0.416  | 0.127  | missed at ff and sf (stretch) |
+| residual_error (%)         | at most 0.5   | 0.187  | 0.169  | 0.125  | 0.262  | 0.135  | met on the schematic monitor |
+| residual_error_stretch (%) | at most 0.25  | 0.187  | 0.169  | 0.125  | 0.262  | 0.135  | missed at sf (stretch)        |
+| residual_slow_hot (%)      | at most 0.5   |        | 0.077  |        |        |        | met at 1.98 V and 125 C |
 | calibration_cycles         | at most 40    | 33     | 33     | 33     | 33     | 33     | met   |
-| power (uW)                 | at most 400   | 391.6  |        |        |        |        | met   |
-| balance_error (%)          | at most 0.35  | 0.694 (worst of 30, 4 above) | | |  |        | open  |
-| balance_nominal (%)        | at most 0.35  | 0.056  | 0.237  | 0.168  | 0.101  | 0.214  | met   |
+| power (uW)                 | at most 400   | 374.4  |        |        |        |        | met   |
+| balance_error (%)          | at most 0.35  | 0.925 (worst of 30, 8 above) |  |  |  |        | open  |
+| balance_nominal (%)        | at most 0.35  | 0.053  | 0.118  | 0.134  | 0.048  | 0.194  | met   |
 | corrector_low (%)          | at most 44    | 39.81  | 35.33  | 42.76  | 35.29  | 39.67  | met   |
 | corrector_high (%)         | at least 56   | 60.52  | 61.10  | 56.83  | 57.63  | 62.36  | met   |
 | corrector_step (%)         | at most 0.25  | 0.236  | 0.300  | 0.198  | 0.257  | 0.360  | open  |
 | corrector_settling (ns)    | at most 6     | 14.45  | 11.33  | 11.67  | 21.28  | 14.46  | open  |
 | corrector_mismatch (%)     | at most 0.25  | 0.511 (worst of 30, 8 above) | | |  |        | open  |
-| supply_shift (%)           | at most 0.25  | 0.028  | 0.645  |        |        |        | open  |
+| supply_shift (%)           | at most 0.25  | 0.029  | 0.306  |        |        |        | open  |
 | startup (ns)               | at most 1000  | 130.7  | 158.6  | 116.4  | 145.5  | 132.6  | met   |
 | enable_function            | works = 1     | 1      | 1      | 1      | 1      | 1      | met   |
-| enable_residual (%)        | at most 0.5   | 0.197  | 0.168  | 0.422  | 0.361  | 0.211  | met   |
-| fire_margin (%)            | at least 10   | 26.6   | 27.3   | 23.0   | 18.8   | 16.6   | met   |
+| enable_residual (%)        | at most 0.5   | 0.083  | 0.251  | 0.014  | 0.392  | 0.130  | met   |
+| fire_margin (%)            | at least 10   | 26.1   | 17.8   | 22.6   | 16.7   | 13.8   | met   |
 | bias_current (uA)          | at most 40    | 10.20  | 9.88   | 10.66  | 9.89   | 10.30  | met   |
 | sampler_asymmetry (ps)     | at most 3     | 1.55   | 0.46   | 0.61   | 3.90   | 1.06   | open  |
-| model_agreement (%)        | at most 0.15  | 0.049  |        |        |        |        | met (model) |
-| model_p_one (%)            | at most 0.5   | 0.016  | 0.224  | 0.164  | 0.075  | 0.068  | met (model) |
-| min_entropy (bit/bit)      | at least 0.99 | 0.210  | 0.140  | 0.138  | 0.222  | 0.179  | missed (stretch, model estimate) |
+| model_agreement (%)        | at most 0.15  | 0.132  |        |        |        |        | met (model) |
+| model_p_one (%)            | at most 0.5   | 0.016  | 0.116  | 0.103  | 0.075  | 0.068  | met (model) |
+| min_entropy (bit/bit)      | at least 0.99 | 0.210  | 0.142  | 0.139  | 0.222  | 0.179  | missed (stretch, model estimate) |
 | logic_bench                | 0 failures    | 0      |        |        |        |        | met   |
 | logic_reset                | 0 unknowns    | 0      |        |        |        |        | met   |
 | flow_violations            | 0             | 0      |        |        |        |        | met   |
@@ -106,11 +108,11 @@ the same run.
 
 | Figure                                     | tt     | ss     | ff     | sf     | fs     |
 |--------------------------------------------|--------|--------|--------|--------|--------|
-| calibrated duty (%)                        | 49.897 | 50.167 | 50.439 | 49.584 | 50.127 |
+| calibrated duty (%)                        | 49.813 | 49.831 | 50.125 | 49.738 | 50.135 |
 | sampler asymmetry (ps)                     | +1.55  | -0.46  | +0.61  | +3.90  | -1.06  |
 | sampler asymmetry over the fast period (%) | +0.039 | -0.009 | +0.014 | +0.102 | -0.025 |
-| probability of a one, transistors (%)      | 49.935 | 50.158 | 50.452 | 49.687 | 50.102 |
-| probability of a one, model (%)            | 49.984 | 49.776 | 50.164 | 50.075 | 50.068 |
+| probability of a one, transistors (%)      | 49.852 | 49.822 | 50.139 | 49.840 | 50.110 |
+| probability of a one, model (%)            | 49.984 | 49.884 | 50.103 | 50.075 | 50.068 |
 
 The top bench's other figures from the same run are given in the following table.
 The capture margin is the time that WIN_H and WIN_L stay valid after a slow edge,
@@ -118,14 +120,14 @@ less 1 ns for the logic's clock insertion and hold.
 
 | Figure (top bench)      | tt     | ss     | ff     | sf     | fs     |
 |-------------------------|--------|--------|--------|--------|--------|
-| final_code              | 79     | 93     | 94     | 109    | 70     |
-| fast_mhz                | 248.9  | 192.7  | 227.9  | 262.7  | 237.0  |
+| final_code              | 78     | 90     | 88     | 110    | 70     |
+| fast_mhz                | 248.8  | 192.7  | 227.9  | 262.7  | 237.0  |
 | slow_mhz                | 20.03  | 15.71  | 20.95  | 20.44  | 21.68  |
-| capture_margin_ns       | 3.60   | 5.09   | 3.80   | 3.61   | 3.88   |
-| power_uw                | 391.6  | 240.5  | 625.9  | 292.3  | 359.5  |
+| capture_margin_ns       | 3.53   | 5.17   | 3.81   | 3.44   | 3.86   |
+| power_uw                | 374.4  | 234.1  | 589.5  | 287.6  | 347.2  |
 
 The logic (calibrator and decimator, 247 instances) takes 61.4 uW at tt and 20 MHz
-in the flow's power report, beside the analog macro's 391.6 uW. The model's
+in the flow's power report, beside the analog macro's 374.4 uW. The model's
 min-entropy is an estimate from the slow ring's .noise figures: the plain weak ring's
 33 to 39 ps of thermal jitter a period is 3.1 to 3.7 times too little for 0.99 at
 50 kb/s (datasheet, section 7). The crossing runs are listed in the crossings table,
@@ -137,27 +139,29 @@ The monitor (splitter, window gate, starver, both chains and the arbiter) and th
 bias cell are drawn by one Magic script, `layout/monitor.tcl`, which `make layout`
 runs. The chains are interleaved H1 L1 H2 L2 H3 L3 H4 L4, so every link of chain H
 has a twin of equal length in chain L, the starver is centred between the two first
-nodes and the arbiter between the two requests. The layout is shown below
-(`make layout-png`).
+nodes and the arbiter between the two requests. Each first unit carries its node capacitor as an array of
+80 of the fast ring's own 1 um MIM capacitors, drawn below the chain's tracks. The
+layout is shown below (`make layout-png`).
 
 ![Drawn monitor](doc/monitor.png)
 
 `signoff run signoff/monitor.toml` judges both cells. The results of its run in
-the clean-clone CI run of commit 714564e (02:48 UTC) are listed in the following
-table.
+the clean-clone CI run of commit b368ec4 (2026-12-25, 04:44 UTC) are listed in the
+following table.
 
 | Check            | Result                                                          |
 |------------------|-----------------------------------------------------------------|
 | DRC              | zero errors in the kit's KLayout deck and Magic's full rules    |
 | LVS              | both cells match their schematics                               |
-| Area             | monitor 25,061 um2, bias 785 um2                                |
-| monitor_balance  | open: 0.150% at tt, no decision (99) at ss, 0.692% at ff, 5.17% at sf, 0.513% at fs |
+| Area             | monitor 31,134 um2, bias 785 um2                                |
+| monitor_balance  | open: 0.166% at tt, no decision (99) at ss and ff, 5.93% at sf, 0.086% at fs |
 | Fault            | crossed_chain (a mislabelled chain pin) caught by LVS           |
 
-The extracted monitor is not yet balanced. The window gate's wiring sets the window's
-timing, and the splitter's node loads and the starver's late cut let chain H lead at
-ss and sf (design notes, sections 7.8 and 7.9). The models configuration therefore
-still simulates the monitor's schematic.
+The extracted monitor is not yet balanced. At sf the splitter's node loads and the
+starver's late cut let chain H lead, at ss one chain fires after the next slow edge
+of the bench's 50 ns slow period, and at ff the arbiter's decision disagrees with a
+lead of over 10 ps (design notes, sections 7.8 and 7.9). The models configuration
+therefore still simulates the monitor's schematic.
 
 ## 6 Build and test
 
@@ -178,34 +182,42 @@ signed off, so the project is not signed off while `signoff/pending` holds a row
 | `make datasheet-plots SPEC=...` | draws the datasheet's curves from a signoff run's spec folder |
 
 `.ci/run` installs the packages, builds everything from source and calls
-`make test`. The time of the last clean-clone CI run, on this machine's 8 cores with
-an empty HOME, is listed in the following table. The core-minutes are the machine's
-busy CPU time over the run, read from the kernel's counters, with nothing else
-running beside it.
+`make test`, which runs the two sign-off configurations side by side. The last
+clean-clone CI run, on this machine's 8 cores with an empty HOME, is listed in the
+following table. The core-minutes are the machine's busy CPU time at normal priority
+over the run, read from the kernel's counters. This machine runs the benches about
+3.5 times slower than the one of the earlier CI runs (the top bench at tt alone took
+more than 24 minutes of CPU, against 6.9).
 
-| Run (commit 714564e, started 02:48 UTC)          | Wall time           | Core-minutes |
-|--------------------------------------------------|---------------------|--------------|
-| `.ci/run` in a clean clone                       | 66.3 min (3976 s)   | 444          |
-| `signoff run signoff/mikro_toss.toml`, spec check| 48.0 min (2878 s)   |              |
-| its faults check (3 faults)                      | 16.5 min (992 s)    |              |
-| `signoff run signoff/monitor.toml`               | about 2 min         |              |
+| Run (commit b368ec4, started 2026-12-25 04:44 UTC) | Wall time          | Core-minutes |
+|----------------------------------------------------|--------------------|--------------|
+| `.ci/run` in a clean clone                         | 122.0 min (7320 s) | 846          |
+| `signoff run signoff/mikro_toss.toml`, spec check  | 95.8 min (5745 s)  |              |
+| its faults check (3 faults, two cores each)        | 25.9 min (1554 s)  |              |
+| `signoff run signoff/monitor.toml`, beside it      | 6 min              |              |
 
-The longest single runs, from the run folders of the CI run of commit 0d32ec8
-(01:11 UTC, same benches and figures), are given in the following table.
+The longest single runs of that CI, from its run folders, are given in the following
+table.
 
 | Run                                   | Wall time  |
 |---------------------------------------|------------|
-| corrector sweep at ss (10 ps step)    | 22.9 min   |
-| ripple at ss (two simulations)        | 17.3 min   |
-| model at tt (with its top run)        | 15.0 min   |
-| top at ss                             | 12.1 min   |
+| corrector sweep at ss (10 ps step)    | 45.5 min   |
+| corrector sweep at ff (10 ps step)    | 44.6 min   |
+| ripple at ss (two simulations)        | 39.1 min   |
+| model at tt (with its top run)        | 29.9 min   |
+| top at ss                             | 26.7 min   |
 
-The whole CI is far over the 30 minutes that the plan aims at on 8 cores and over
-the 180 core-minutes that a machine of 2 cores can run within CI's 120 minutes
-(listed as ci_time in `signoff/pending`). The spec check's runs take about 360
-run-minutes by their folders' times: top 105 (10 runs), corrector 98, balance 37,
-model 36 (plus its parallel block runs), ripple 34 (two simulations each),
-corrector_mismatch 26 and the rest 25.
+That CI ended 2 minutes past CI's 120, after a faults check of 26 minutes in which
+the planted splitter slip's row model_p_one reran the model at all five corners on
+two cores, with its whole-circuit calibration at tt. The slip is now judged on
+balance_nominal (commit 2dd3321), a faults run of five short balance runs, which took
+5.7 minutes in the same CI for the crossed-input fault on the same row; with the slip
+the row failed at all five corners (2.33% to 6.89%) in a faults-only run of that
+commit (06:27 UTC). The whole CI should therefore take about 102 minutes on this
+machine; it was not run whole again. The
+whole CI stays over the 180 core-minutes that a machine of 2 cores can run within
+CI's 120 minutes (listed as ci_time in `signoff/pending`): the sixteen whole-circuit
+calibrations of the spec check alone take 20 to 40 minutes each here.
 
 ## 7 Files
 
