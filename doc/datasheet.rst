@@ -150,10 +150,14 @@ Every figure below comes from the clean-clone CI run of commit b368ec4
 signoff/mikro_toss.toml`` ran every bench at the five corners of the
 following table, and the top bench once more with slow devices and high
 passives at 1.98 V and 125 C (row residual_slow_hot), where the fast ring
-runs at its longest period of the range. The bias cell is simulated from its extraction and every
-other block from its schematic, the monitor included, so residual_error,
-which the specification asks of the extracted monitor, is met on the
-schematic only. Mismatch samples (30 fixed seeds) are at tt. Rows marked open
+runs at its longest period of the range. The bias cell is simulated from its
+extraction and every other block from its schematic, the monitor included, so
+residual_error, which the specification asks of the extracted monitor, is met
+on the schematic only, and is missed at every corner but fs with the drawn
+monitor (0.755% at tt, 3.52% at ss, 1.11% at ff, 6.13% at sf and 0.253% at
+fs), which at sf also ends the calibration with CAL_FAULT set (signoff sim
+runs of the top bench with the drawn monitor's extraction, 2026-12-25 06:54
+to 07:25 UTC). Mismatch samples (30 fixed seeds) are at tt. Rows marked open
 stand in the open items with their reasons (section 9), and limits are the
 specification's or the project's own.
 
@@ -233,7 +237,7 @@ The rows and their figures at each corner are listed in the following table.
      - 0.262
      - 0.135
      - schematic
-     - met on the schematic monitor
+     - met on the schematic monitor, missed with the drawn monitor
    * - residual_error_stretch (%)
      - at most 0.25
      - 0.187
@@ -872,8 +876,10 @@ following table.
    * - Fault
      - crossed_chain (a mislabelled chain pin) caught by LVS
 
-The extracted monitor is not yet balanced, so every other bench simulates the
-monitor's schematic.
+The extracted monitor is not yet balanced. With it in the whole circuit,
+residual_error is missed at every corner but fs, and at sf the calibration
+ends with CAL_FAULT set. Every other bench therefore simulates the monitor's
+schematic.
 
 9 Open limits
 =============
@@ -911,8 +917,8 @@ project's open-items list gives each one's reason and attempts in full.
      - 5.93% at sf, no decision at ss and ff
      - the drawn window gate's wiring sets the balance, so every bench still simulates the monitor's schematic
    * - residual_error on the extracted monitor
-     - met on the schematic only
-     - waits for the drawn monitor's balance
+     - missed at every corner but fs, CAL_FAULT at sf
+     - the drawn monitor's balance
    * - min_entropy (stretch)
      - 0.139 to 0.222
      - the slow ring is a plain weak ring (section 7)

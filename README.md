@@ -63,7 +63,9 @@ The own row residual_slow_hot runs the top bench with slow devices and high pass
 at 1.98 V and 125 C, where the fast ring runs at its longest period of the range.
 The bias cell is simulated from its extraction and every other block from its
 schematic, the monitor included, so residual_error, which the specification asks of
-the extracted monitor, is met on the schematic only. The mismatch samples are at tt.
+the extracted monitor, is met on the schematic only, and is missed at every corner
+but fs with the drawn monitor (0.755% at tt, 3.52% at ss, 1.11% at ff, 6.13% at sf and 0.253% at fs), which at sf also ends the calibration with
+CAL_FAULT set (signoff sim runs of the top bench with the drawn monitor's extraction, 2026-12-25 06:54 to 07:25 UTC). The mismatch samples are at tt.
 Model rows come from the real-number model on block-simulated parameters. Limits are
 the specification's or the project's own, and rows marked open are listed with their
 reasons in `signoff/pending`. The datasheet ("mikro-toss datasheet", section 4) gives
@@ -73,7 +75,7 @@ the same table with the corners and the source of every row.
 |----------------------------|---------------|--------|--------|--------|--------|--------|-------|
 | function_typical           | works = 1     | 1      |        |        |        |        | met   |
 | function                   | works = 1     | 1      | 1      | 1      | 1      | 1      | met   |
-| residual_error (%)         | at most 0.5   | 0.187  | 0.169  | 0.125  | 0.262  | 0.135  | met on the schematic monitor |
+| residual_error (%)         | at most 0.5   | 0.187  | 0.169  | 0.125  | 0.262  | 0.135  | met on the schematic monitor, missed with the drawn monitor |
 | residual_error_stretch (%) | at most 0.25  | 0.187  | 0.169  | 0.125  | 0.262  | 0.135  | missed at sf (stretch)        |
 | residual_slow_hot (%)      | at most 0.5   |        | 0.077  |        |        |        | met at 1.98 V and 125 C |
 | calibration_cycles         | at most 40    | 33     | 33     | 33     | 33     | 33     | met   |
@@ -157,7 +159,9 @@ following table.
 | monitor_balance  | open: 0.166% at tt, no decision (99) at ss and ff, 5.93% at sf, 0.086% at fs |
 | Fault            | crossed_chain (a mislabelled chain pin) caught by LVS           |
 
-The extracted monitor is not yet balanced. At sf the splitter's node loads and the
+The extracted monitor is not yet balanced. With it in the whole circuit, residual_error
+is missed at every corner but fs, and at sf the calibration ends with CAL_FAULT set.
+At sf the splitter's node loads and the
 starver's late cut let chain H lead, at ss one chain fires after the next slow edge
 of the bench's 50 ns slow period, and at ff the arbiter's decision disagrees with a
 lead of over 10 ps (design notes, sections 7.8 and 7.9). The models configuration
