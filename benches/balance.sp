@@ -34,7 +34,7 @@ xsb    slow_b 0 0 vdd vdd slow   sky130_fd_sc_hd__inv_2
 * Monitor and its loads
 * -----------------------------------------------------------------------------
 
-xmon   vdd 0 vbp fast slow win_h win_l monitor
+xmon   vdd 0 vbp fast slow 0 win_h win_l monitor
 cwh    win_h 0 5f
 cwl    win_l 0 5f
 xlh    win_h 0 0 vdd vdd win_h_b sky130_fd_sc_hd__inv_1

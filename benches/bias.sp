@@ -24,7 +24,7 @@ xdut   vdd_bias 0 ibias en vbn vbp bias
 xfast  vdd 0 en vbn vbp fast_raw                       fast_osc
 xcorr  vdd 0 vbn vbp fast_raw 0 vdd vdd 0 0 vdd vdd 0 fast  corrector
 xslow  vdd 0 en vbn vbp slow                           slow_osc
-xmon   vdd 0 vbp fast slow win_h win_l                 monitor
+xmon   vdd 0 vbp fast slow 0 win_h win_l               monitor
 xsam   vdd 0 fast slow bit                             sampler
 cw_vbn vbn 0 10f
 cw_vbp vbp 0 10f

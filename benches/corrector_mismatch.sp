@@ -65,7 +65,7 @@ xsam     vdd 0 out slow q            sampler
 xq       q        0 0 vdd vdd q_l    sky130_fd_sc_hd__inv_2
 
 rclose   0        closed  1k
-xsplit   vdd 0 out closed closed phase_h phase_l  splitter
+xsplit   vdd 0 out closed closed closed phase_h phase_l  splitter
 cph      phase_h  0  3f
 cpl      phase_l  0  3f
 cwire    out      0  8f

@@ -96,9 +96,9 @@ xslow2   slow_n   0 0 vdd vdd slow    sky130_fd_sc_hd__inv_2
 xsam     vdd 0 out slow q            sampler
 xq       q        0 0 vdd vdd q_l    sky130_fd_sc_hd__inv_2
 
-* monitor input, OPEN and DONE held low
+* monitor input, OPEN, DONE and HOLD held low
 rclose   0        closed  1k
-xsplit   vdd 0 out closed closed phase_h phase_l  splitter
+xsplit   vdd 0 out closed closed closed phase_h phase_l  splitter
 cph      phase_h  0  3f
 cpl      phase_l  0  3f
 cwire    out      0  8f

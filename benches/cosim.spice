@@ -33,8 +33,8 @@ vmode0 mode0_level 0 {vdd*(mode-2*floor(mode/2))}
 * Logic outputs: bridges, then the drive resistance of a small buffer
 * -----------------------------------------------------------------------------
 
-adac [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_en]
-+    [b_code7 b_code6 b_code5 b_code4 b_code3 b_code2 b_code1 b_code0 b_en] logic_output
+adac [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_en d_cal_done]
++    [b_code7 b_code6 b_code5 b_code4 b_code3 b_code2 b_code1 b_code0 b_en b_hold] logic_output
 .model logic_output dac_bridge out_low=0 out_high={vdd} t_rise=80p t_fall=80p input_load=1f
 
 rcode7 b_code7 code7 1.5k
@@ -46,6 +46,7 @@ rcode2 b_code2 code2 1.5k
 rcode1 b_code1 code1 1.5k
 rcode0 b_code0 code0 1.5k
 ren    b_en    en    1.5k
+rhold  b_hold  hold  1.5k
 
 * Flags for the measurement only
 aflag [d_cal_done d_cal_fault d_rst_n d_ripple_on d_finished]

@@ -9,4 +9,4 @@ vlogic vlog  0     {vdd}
 iref   vdd   ibias 10u
 
 xana vdd 0 ibias en code7 code6 code5 code4 code3 code2 code1 code0
-+    clk_slow bit win_h win_l mikro_toss_analog
++    hold clk_slow bit win_h win_l mikro_toss_analog

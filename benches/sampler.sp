@@ -39,7 +39,7 @@ xd2      d_n      0 0 vdd vdd d      sky130_fd_sc_hd__clkinv_4
 * The monitor's splitter is the real cell, with its window closed. A kit
 * inverter stands in for the window gate's clock input.
 xdut     vdd_s 0 d clk q  sampler
-xmon     vdd 0 d 0 0 phase_h phase_l  splitter
+xmon     vdd 0 d 0 0 0 phase_h phase_l  splitter
 xgate    d        0 0 vdd vdd d_l1   sky130_fd_sc_hd__inv_1
 cwire    d        0  8f
 

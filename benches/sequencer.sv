@@ -35,12 +35,14 @@ module sequencer (
 
     // RST_N or EN leaves the unknown power-up state as a falling edge, so
     // the calibrator's asynchronous reset takes effect in simulation. The mode
-    // is read after the bridges have settled.
+    // is read after the bridges have settled. The release comes at 150 ns,
+    // when the bias has settled and the rings are starting; the calibrator's
+    // six settling cycles follow it.
     initial begin
         {rst_n, en} = 2'bxx;
         #1 {rst_n, en} = (mode == 2'd2) ? 2'b10 : 2'b01;
         ripple_on = (mode == 2'd3);
-        #299 {rst_n, en} = 2'b11;
+        #149 {rst_n, en} = 2'b11;
         await_done();
 
         if (mode == 2'd1) begin

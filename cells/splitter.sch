@@ -10,6 +10,7 @@ C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=IN}
 C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=OPEN}
 C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=DONE}
+C {devices/ipin.sym} -400 -120 0 0 {name=p8 lab=HOLD}
 C {devices/opin.sym} -300 -100 0 0 {name=p6 lab=PHASE_H}
 C {devices/opin.sym} -300 -60 0 0 {name=p7 lab=PHASE_L}
 
@@ -35,9 +36,9 @@ C {devices/lab_pin.sym} 20 330 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l12 lab=VSS}
 
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP3 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-T {copy of the input stage, so its edge asymmetry tracks MP1-MN1} 340 -20 0 0 0.2 0.2 {}
+T {copy of the input stage, so its edge asymmetry tracks MP1-MN1; its clock position takes HOLD, on while the monitor runs} 340 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l13 lab=VDD}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l14 lab=HOLD}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l15 lab=t2}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l16 lab=VDD}
 
@@ -152,3 +153,10 @@ C {devices/lab_pin.sym} 1520 270 0 1 {name=l77 lab=PHASE_L}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l78 lab=DONE}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l80 lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 300 750 0 0 {name=MNQ W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {holds y low once HOLD cuts MP3; the input stage keeps running, so FAST sees the same load held or not; minimum size beside the y trim} 340 730 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 320 720 0 1 {name=l81 lab=y}
+C {devices/lab_pin.sym} 280 750 0 0 {name=l82 lab=HOLD}
+C {devices/lab_pin.sym} 320 780 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 320 750 0 1 {name=l84 lab=VSS}

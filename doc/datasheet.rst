@@ -131,6 +131,12 @@ release when no window is taken again, and CAL_FAULT is also set when the
 code ends at 0 or 255. Successive approximation truncates, so the calibrated
 duty lies up to one step below the monitor's balance point.
 
+CAL_DONE also holds the monitor. It stops the splitter's second stage and the
+window counter's clock and sets the counter to its state between windows, so
+the window current stops and the arbiter keeps its last decision. The stages
+that FAST drives keep running, so the sampler's input sees the same load as
+during calibration. A new calibration starts the monitor again.
+
 3.3 Random bits
 ---------------
 

@@ -268,6 +268,13 @@ findings are listed in the following table.
        the other runs, so the case is open.
      - README table of the CI time and its longest runs. The clean-clone CI of
        commit 252b577 took 34.6 minutes.
+   * - R28
+     - With the drawn monitor the macro takes 672 uW at tt; the window
+       counter runs from FAST after CAL_DONE.
+     - medium
+     - CAL_DONE holds the monitor: splitter input and counter clock cut,
+       counter set.
+     - Row power_drawn (``top`` bench, drawn monitor).
    * - R34
      - At ss, 1.98 V and 125 C a chain fires before DONE, and the
        calibration settles at 51.65%.

@@ -68,11 +68,12 @@ dict set CELL_DEVICES splitter {
     {MN5H nmos    0.5   0.15  OPEN     VSS      M_H}
     {MN4H nmos    0.5   0.15  Y        M_H      PHASE_H}
     {MN3  nmos    2     0.15  Y        VSS      VSS}
+    {MNQ  nmos    0.42  0.15  HOLD     VSS      Y}
     {MP8H pmos    1     0.15  OPEN     K_H      PHASE_H}
     {MP6H pmos    1     0.15  DONE     VDD      K_H}
     {MP7H pmos    1     0.15  Y        K_H      PHASE_H}
     {MP5  pmos    4     0.15  Y        VDD      VDD}
-    {MP3  pmos    1     0.15  VSS      VDD      T2}
+    {MP3  pmos    1     0.15  HOLD     VDD      T2}
     {MP4  pmos    1     0.15  X        T2       Y}
     {MN2  nmos    0.5   0.15  X        VSS      Y}
     {MN1  nmos    0.5   0.15  IN       VSS      X}
@@ -95,10 +96,12 @@ dict set CELL_DEVICES window_gate {
     {MND3 nmos    0.42  0.15  CK       VSS      D_M}
     {MND4 nmos    0.84  0.15  CK       D_K      U4}
     {MND5 nmos    0.84  0.15  D_Y      VSS      D_K}
+    {MND6 nmos    0.42  0.15  HOLD     VSS      U4}
     {MPC1 pmos    0.42  0.15  CK       VDD      C_P}
     {MPC2 pmos    0.42  0.15  U2       C_P      C_X}
     {MPC3 pmos    0.42  0.15  CK       VDD      C_Y}
     {MPC4 pmos    0.84  0.15  C_Y      VDD      U3}
+    {MPC6 pmos    0.42  0.15  HOLD_N   VDD      U3}
     {MNC1 nmos    0.42  0.15  U2       VSS      C_X}
     {MNC2 nmos    0.42  0.15  C_X      C_M      C_Y}
     {MNC3 nmos    0.42  0.15  CK       VSS      C_M}
@@ -113,15 +116,19 @@ dict set CELL_DEVICES window_gate {
     {MNB3 nmos    0.42  0.15  CK       VSS      B_M}
     {MNB4 nmos    1.2   0.15  CK       B_K      U2}
     {MNB5 nmos    1.2   0.15  B_Y      VSS      B_K}
+    {MNB6 nmos    0.42  0.15  HOLD     VSS      U2}
     {MPA1 pmos    0.42  0.15  CK       VDD      A_P}
     {MPA2 pmos    0.42  0.15  D1       A_P      A_X}
     {MPA3 pmos    0.42  0.15  CK       VDD      A_Y}
     {MPA4 pmos    1.5   0.15  A_Y      VDD      U1}
+    {MPA6 pmos    0.42  0.15  HOLD_N   VDD      U1}
+    {MQP  pmos    0.42  0.15  HOLD     VDD      HOLD_N}
     {MNA1 nmos    0.42  0.15  D1       VSS      A_X}
     {MNA2 nmos    0.42  0.15  A_X      A_M      A_Y}
     {MNA3 nmos    0.42  0.15  CK       VSS      A_M}
     {MNA4 nmos    1.2   0.15  CK       A_K      U1}
     {MNA5 nmos    1.2   0.15  A_Y      VSS      A_K}
+    {MQN  nmos    0.42  0.15  HOLD     VSS      HOLD_N}
     {MP10 pmos    0.84  0.15  U4       VDD      G2}
     {MP11 pmos    0.42  0.15  U1       G2       D1}
     {MP12 pmos    0.84  0.15  V1       G2       G3}
@@ -139,10 +146,12 @@ dict set CELL_DEVICES window_gate {
     {MNT3 nmos    0.42  0.15  CK       VSS      T_M}
     {MNT4 nmos    0.84  0.15  CK       T_K      V2}
     {MNT5 nmos    0.84  0.15  T_Y      VSS      T_K}
+    {MNT6 nmos    0.42  0.15  HOLD     VSS      V2}
     {MPS1 pmos    0.42  0.15  CK       VDD      S_P}
     {MPS2 pmos    0.42  0.15  SLOW     S_P      S_X}
     {MPS3 pmos    0.42  0.15  CK       VDD      S_Y}
     {MPS4 pmos    1.26  0.15  S_Y      VDD      V1}
+    {MPS6 pmos    0.42  0.15  HOLD_N   VDD      V1}
     {MNS1 nmos    0.42  0.15  SLOW     VSS      S_X}
     {MNS2 nmos    0.42  0.15  S_X      S_M      S_Y}
     {MNS3 nmos    0.42  0.15  CK       VSS      S_M}
@@ -166,10 +175,13 @@ dict set CELL_DEVICES window_gate {
     {MN24 nmos    0.84  0.15  J2_N     G8       G5}
     {MN27 nmos    0.84  0.15  V1       VSS      G8}
     {MN28 nmos    0.84  0.15  V2       VSS      G8}
-    {MP2  pmos    3     0.15  CK_N     VDD      CK}
+    {MPR1 pmos    3     0.15  HOLD     VDD      CK_Q}
+    {MPR2 pmos    3     0.15  HOLD     VDD      CK_Q}
+    {MP2  pmos    3     0.15  CK_N     CK_Q     CK}
     {MP1  pmos    1.26  0.15  FAST     VDD      CK_N}
     {MN1  nmos    0.63  0.15  FAST     VSS      CK_N}
     {MN2  nmos    1.5   0.15  CK_N     VSS      CK}
+    {MNR  nmos    0.42  0.15  HOLD     VSS      CK}
     {MPF1 pmos    0.84  0.15  CK_N     VDD      F_P}
     {MPF2 pmos    0.84  0.15  OPEN_N   F_P      F_X}
     {MPF3 pmos    0.42  0.15  CK_N     VDD      F_Y}
@@ -264,8 +276,8 @@ dict set CELL_PINS window_starver {NODE_L MEL.s NODE_H MEH.d PHASE_L MPL.g PHASE
 dict set CELL_PINS detector_first {NODE -0.9 FINISH_N -1.6 OUT 0.9}
 dict set CELL_PINS detector_unit  {XIN 0.9 OUT -0.9}
 dict set CELL_PINS arbiter        {REQ_H 0.6 REQ_L -0.6 WIN_H 2.0 WIN_L -2.0}
-dict set CELL_PINS splitter       {IN MN1.g OPEN 1.6 DONE 2.3 PHASE_H MP7H.d PHASE_L MP7L.d}
-dict set CELL_PINS window_gate    {FAST MP1.g SLOW MPS2.g OPEN -3.0 DONE -2.3 RST -7.3 RST_N -6.6}
+dict set CELL_PINS splitter       {IN MN1.g HOLD MNQ.g OPEN 1.6 DONE 2.3 PHASE_H MP7H.d PHASE_L MP7L.d}
+dict set CELL_PINS window_gate    {FAST MP1.g HOLD MPR1.g SLOW MPS2.g OPEN -3.0 DONE -2.3 RST -7.3 RST_N -6.6}
 dict set CELL_PINS bias           {IBIAS 0.9 EN 1.6 VBN 2.3 VBP 3.0 VDD 3.7 VSS 4.4}
 
 set WIDEST 0
@@ -662,7 +674,7 @@ foreach {net y} [concat [array get COMMON_LOW] [array get COMMON_HIGH]] {
 }
 
 # Rails: mirror pairs whose rails never overlap share one height
-set rail_nets {{NODE_H NODE_L} FINISH_N H1 L1 H2 L2 H3 L3 PHASE_H VSS PHASE_L SLOW VBP
+set rail_nets {{NODE_H NODE_L} FINISH_N H1 L1 H2 L2 H3 L3 PHASE_H VSS PHASE_L SLOW HOLD VBP
                VDD DONE RST RST_N OPEN FAST {REQ_H REQ_L}}
 set y [expr {$HIGH_FIRST + 8 * $PITCH + 1.0}]
 foreach nets $rail_nets {
@@ -764,7 +776,7 @@ proc port_label {net layer x y index} {
     port make $index
 }
 set index 0
-foreach net {VDD VSS VBP FAST SLOW} {
+foreach net {VDD VSS VBP FAST SLOW HOLD} {
     port_label $net m4 $RAIL_MID($net) $RAIL($net) [incr index]
 }
 foreach net {WIN_H WIN_L} {

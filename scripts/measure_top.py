@@ -112,10 +112,14 @@ def measure(waves, vdd):
     figures["capture_margin_ns"] = 1e9 * min(holds) - LOGIC_CAPTURE_NS
 
     # Firing margin: both chains fire before the next slow edge, in every
-    # cycle from the first window that the search reads
+    # cycle from the first window that the search reads to the last, which
+    # ends at the slow edge that sets CAL_DONE; from CAL_DONE on the monitor
+    # is held
     margins = []
     request_falls = [crossings(time, vector(waves, name), half, -1) for name in ("xana.xmon.req_h", "xana.xmon.req_l")]
-    cycle_edges = slow_edges[slow_edges > release][FIRST_VOTED_CYCLE:]
+    cycle_edges = slow_edges[(slow_edges > release) & (slow_edges <= done)][FIRST_VOTED_CYCLE:]
+    if len(cycle_edges) < 2:
+        raise WaveformError("no window that the search reads before CAL_DONE")
     for start, stop in zip(cycle_edges[:-1], cycle_edges[1:]):
         fired = [times[(times > start) & (times < stop)] for times in request_falls]
         if all(len(times) for times in fired):

@@ -2,6 +2,13 @@
 * monitor.spice  duty-cycle monitor, drawn as one cell
 * =============================================================================
 
+* HOLD high stops the monitor: the splitter's second stage and the window
+* gate's CK are stopped and the counter is set to its state between windows,
+* so the chains and the arbiter keep their last state and the window current
+* has no path. The stages that FAST drives keep running, so FAST's load does
+* not change. The macro drives HOLD from CAL_DONE, so a new calibration starts
+* the monitor again.
+
 .include ../build/cells/splitter.spice
 .include ../build/cells/window_gate.spice
 .include ../build/cells/window_starver.spice
@@ -9,10 +16,10 @@
 .include ../build/cells/detector_unit.spice
 .include ../build/cells/arbiter.spice
 
-.subckt monitor VDD VSS VBP FAST SLOW WIN_H WIN_L
+.subckt monitor VDD VSS VBP FAST SLOW HOLD WIN_H WIN_L
 
-xsplit  VDD VSS FAST open done phase_h phase_l                      splitter
-xgate   VDD VSS FAST SLOW open done rst rst_n                       window_gate
+xsplit  VDD VSS FAST open done HOLD phase_h phase_l                 splitter
+xgate   VDD VSS FAST SLOW HOLD open done rst rst_n                  window_gate
 xsteer  VDD VSS VBP done phase_h phase_l node_h node_l finish_n     window_starver
 
 * chain H, high phase

@@ -115,6 +115,18 @@ def test_firing_counts_from_the_first_voted_window():
     assert measure(waves, VDD)["fire_margin_pct"] == -100
 
 
+def test_firing_stops_at_cal_done():
+    # the held monitor fires no chain after CAL_DONE, and that is no miss
+    waves = run()
+    time = waves["time"]
+    waves["v(xana.xmon.req_l)"][time > DONE] = VDD
+    assert measure(waves, VDD)["fire_margin_pct"] == pytest.approx(20, abs=0.2)
+    # the cycle that ends at the slow edge setting CAL_DONE still counts
+    last = (time > DONE - 1.5 * SLOW) & (time < DONE)
+    waves["v(xana.xmon.req_l)"][last] = VDD
+    assert measure(waves, VDD)["fire_margin_pct"] == -100
+
+
 def test_failures_clear_works():
     assert measure(run(fault=True), VDD)["works"] == 0
     assert measure(run(code=255), VDD)["works"] == 0

@@ -48,7 +48,12 @@ it resolves the 8-bit corrector code from the top bit down, starting at 128. For
 each bit it takes three monitor windows and keeps the bit when at least two say
 the duty is low (chain L first). A window with no decision gives no vote, sets
 CAL_FAULT and is taken again. CAL_DONE rises 33 slow cycles after release when no
-window is taken again, and the code is then held.
+window is taken again, and the code is then held. CAL_DONE also holds the monitor:
+it stops the splitter's second stage and the window counter's clock and sets the
+counter to its state between windows, so the window current stops and the arbiter
+keeps its last decision. The stages that FAST drives keep running, so the sampler's
+input sees the same load as during calibration. A new calibration starts the
+monitor again.
 
 The decimator shares that reset. It takes BIT on the slow falling edge, starts
 counting at CAL_DONE and raises RND_VALID for one slow cycle exactly 400 slow
