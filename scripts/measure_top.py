@@ -10,10 +10,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import WaveformError, crossings, duty_cycle, level_at, read_raw, transition_time, vector  # noqa: E402
+from waveform import WaveformError, crossings, duty_between, level_at, read_raw, transition_time, vector  # noqa: E402
 
-DUTY_PERIODS = 32          # fast periods in the residual-duty window
-POWER_CYCLES = 4           # slow cycles in the power window
+POWER_CYCLES = 4           # slow cycles in the duty and power window
 LOGIC_CAPTURE_NS = 1.0     # clock insertion plus hold of the calibrator's registers
 FIRST_VOTED_CYCLE = 7      # slow cycles after release before the first window the search reads
 SAMPLER_APERTURE = 300e-12 # the sampler takes D up to about 190 ps after its clock edge (sampler bench, fs)
@@ -62,14 +61,15 @@ def measure(waves, vdd):
     figures["slow_mhz"] = 1e-6 / slow_period
     figures["fast_mhz"] = 1e-6 / float(np.mean(np.diff(fast_after)))
 
-    duty = duty_cycle(time, fast, half, after[0], DUTY_PERIODS)
+    # Duty and supply power over the same whole slow cycles, since the slow
+    # edges' kicks modulate the duty within each slow period
+    window = after[: POWER_CYCLES + 1]
+    if len(window) < POWER_CYCLES + 1:
+        raise WaveformError(f"only {len(window) - 1} slow cycles after calibration, {POWER_CYCLES} needed")
+    duty = duty_between(time, fast, half, window[0], window[-1])
     figures["duty_pct"] = 100 * duty
     figures["duty_error_pct"] = abs(100 * duty - 50)
 
-    # Supply power over whole slow cycles
-    window = after[: POWER_CYCLES + 1]
-    if len(window) < POWER_CYCLES + 1:
-        raise WaveformError(f"only {len(window) - 1} slow cycles after calibration, {POWER_CYCLES} needed for power")
     inside = (time >= window[0]) & (time <= window[-1])
     supply = vector(waves, "vdd") * -vector(waves, "i(vsup)")
     figures["power_uw"] = 1e6 * float(np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0]))

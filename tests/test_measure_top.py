@@ -115,6 +115,19 @@ def test_firing_counts_from_the_first_voted_window():
     assert measure(waves, VDD)["fire_margin_pct"] == -100
 
 
+def test_duty_is_taken_over_the_four_cycles_of_the_power_window():
+    # 49.6% for three slow cycles after the first slow edge after CAL_DONE,
+    # 51.6% in the fourth: the mean of the four counts the fourth as well
+    waves = run()
+    time = waves["time"]
+    first = FIRST_EDGE + SLOW * np.ceil((DONE - FIRST_EDGE) / SLOW)
+    late = square(time, 4e-9, 0.516, VDD, edge=40e-12, delay=1.0e-9)
+    fourth = (time > first + 3 * SLOW) & (time < first + 4 * SLOW)
+    waves["v(xana.fast)"] = np.where(fourth, late, waves["v(xana.fast)"])
+    figures = measure(waves, VDD)
+    assert figures["duty_pct"] == pytest.approx(49.6 + 2.0 / 4, abs=0.1)
+
+
 def test_firing_stops_at_cal_done():
     # the held monitor fires no chain after CAL_DONE, and that is no miss
     waves = run()
