@@ -151,19 +151,22 @@ set, so a failed calibration gives no bits.
 4 Results
 =========
 
-Every figure below comes from the clean-clone CI run of commit b368ec4
-(started 2026-12-25 04:44 UTC), in which ``signoff run
+Every figure below comes from the clean-clone CI run of commit e8c9082
+(started 2026-12-25 11:37 UTC), in which ``signoff run
 signoff/mikro_toss.toml`` ran every bench at the five corners of the
 following table, and the top bench once more with slow devices and high
 passives at 1.98 V and 125 C (row residual_slow_hot), where the fast ring
 runs at its longest period of the range. The bias cell is simulated from its
 extraction and every other block from its schematic, the monitor included, so
 residual_error, which the specification asks of the extracted monitor, is met
-on the schematic only, and is missed at every corner but fs with the drawn
-monitor (0.755% at tt, 3.52% at ss, 1.11% at ff, 6.13% at sf and 0.253% at
-fs), which at sf also ends the calibration with CAL_FAULT set (signoff sim
-runs of the top bench with the drawn monitor's extraction, 2026-12-25 06:54
-to 07:25 UTC). Mismatch samples (30 fixed seeds) are at tt. Rows marked open
+on the schematic; with the drawn monitor it reads 0.436% at tt, the only
+corner run with the present drawing (the monitor's configuration in the same
+CI run), and before the monitor's HOLD devices were drawn it missed at every
+corner but fs (signoff sim runs, 2026-12-25 06:54 to 07:25 UTC). The calibrated
+duties (residual rows, model_agreement and the duty tables) were taken again
+from that run's waveforms by the present measurement script, which averages
+the duty over four whole slow cycles; that run itself printed them over 32
+fast periods and read model_agreement 0.161%. Mismatch samples (30 fixed seeds) are at tt. Rows marked open
 stand in the open items with their reasons (section 9), and limits are the
 specification's or the project's own.
 
@@ -237,26 +240,26 @@ The rows and their figures at each corner are listed in the following table.
      - met
    * - residual_error (%)
      - at most 0.5
-     - 0.187
-     - 0.169
-     - 0.125
-     - 0.262
-     - 0.135
+     - 0.191
+     - 0.127
+     - 0.041
+     - 0.346
+     - 0.215
      - schematic
-     - met on the schematic monitor, missed with the drawn monitor
+     - met on the schematic monitor, 0.436% at tt with the drawn monitor
    * - residual_error_stretch (%)
      - at most 0.25
-     - 0.187
-     - 0.169
-     - 0.125
-     - 0.262
-     - 0.135
+     - 0.191
+     - 0.127
+     - 0.041
+     - 0.346
+     - 0.215
      - schematic
      - missed at sf (stretch)
    * - residual_slow_hot (%)
      - at most 0.5
      - .
-     - 0.077
+     - 0.083
      - .
      - .
      - .
@@ -273,7 +276,7 @@ The rows and their figures at each corner are listed in the following table.
      - met
    * - power (uW)
      - at most 400
-     - 374.4
+     - 247.3
      - .
      - .
      - .
@@ -282,7 +285,7 @@ The rows and their figures at each corner are listed in the following table.
      - met
    * - balance_error (%)
      - at most 0.35
-     - 0.925 (worst of 30, 8 above)
+     - 0.622 (worst of 30, 10 above)
      - .
      - .
      - .
@@ -291,37 +294,46 @@ The rows and their figures at each corner are listed in the following table.
      - open
    * - balance_nominal (%)
      - at most 0.35
-     - 0.053
-     - 0.118
-     - 0.134
-     - 0.048
-     - 0.194
+     - 0.016
+     - 0.036
+     - 0.192
+     - 0.121
+     - 0.247
+     - schematic
+     - met
+   * - balance_typical (%)
+     - at most 0.35
+     - 0.016
+     - .
+     - .
+     - .
+     - .
      - schematic
      - met
    * - corrector_low (%)
      - at most 44
-     - 39.81
+     - 39.88
      - 35.33
-     - 42.76
+     - 42.81
      - 35.29
      - 39.67
      - schematic
      - met
    * - corrector_high (%)
      - at least 56
-     - 60.52
-     - 61.10
-     - 56.83
+     - 60.45
+     - 61.09
+     - 56.85
      - 57.63
      - 62.36
      - schematic
      - met
    * - corrector_step (%)
      - at most 0.25
-     - 0.236
-     - 0.300
-     - 0.198
-     - 0.257
+     - 0.228
+     - 0.301
+     - 0.189
+     - 0.258
      - 0.360
      - schematic
      - open
@@ -330,13 +342,13 @@ The rows and their figures at each corner are listed in the following table.
      - 14.45
      - 11.33
      - 11.67
-     - 21.28
+     - 21.29
      - 14.46
      - schematic
      - open
    * - corrector_mismatch (%)
      - at most 0.25
-     - 0.511 (worst of 30, 8 above)
+     - 0.510 (worst of 30, 7 above)
      - .
      - .
      - .
@@ -345,13 +357,13 @@ The rows and their figures at each corner are listed in the following table.
      - open
    * - supply_shift (%)
      - at most 0.25
-     - 0.029
-     - 0.306
+     - 0.022
+     - 0.035
      - .
      - .
      - .
      - schematic
-     - open
+     - met
    * - startup (ns)
      - at most 1000
      - 130.7
@@ -372,20 +384,20 @@ The rows and their figures at each corner are listed in the following table.
      - met
    * - enable_residual (%)
      - at most 0.5
-     - 0.083
-     - 0.251
-     - 0.014
-     - 0.392
-     - 0.130
+     - 0.207
+     - 0.133
+     - 0.045
+     - 0.311
+     - 0.210
      - schematic
      - met
    * - fire_margin (%)
      - at least 10
-     - 26.1
-     - 17.8
-     - 22.6
-     - 16.7
-     - 13.8
+     - 25.5
+     - 17.2
+     - 22.7
+     - 17.2
+     - 12.6
      - schematic
      - met
    * - bias_current (uA)
@@ -395,7 +407,7 @@ The rows and their figures at each corner are listed in the following table.
      - 10.66
      - 9.89
      - 10.30
-     - schematic
+     - extracted
      - met
    * - sampler_asymmetry (ps)
      - at most 3
@@ -408,31 +420,31 @@ The rows and their figures at each corner are listed in the following table.
      - open
    * - model_agreement (%)
      - at most 0.15
-     - 0.132
+     - 0.136
      - .
      - .
      - .
      - .
-     - model and schematic
+     - model
      - met
    * - model_p_one (%)
      - at most 0.5
      - 0.016
-     - 0.116
-     - 0.103
-     - 0.075
-     - 0.068
+     - 0.121
+     - 0.163
+     - 0.156
+     - 0.171
      - model
      - met
    * - min_entropy (bit/bit)
      - at least 0.99
      - 0.210
      - 0.142
-     - 0.139
-     - 0.222
-     - 0.179
-     - model, estimate
-     - missed (stretch)
+     - 0.138
+     - 0.220
+     - 0.177
+     - model
+     - missed (stretch, estimate)
    * - logic_bench
      - 0 failures
      - 0
@@ -495,11 +507,11 @@ from the top and sampler benches of the same run, beside the model's figure.
      - sf
      - fs
    * - calibrated duty (%)
-     - 49.813
-     - 49.831
-     - 50.125
-     - 49.738
-     - 50.135
+     - 49.809
+     - 49.873
+     - 50.041
+     - 49.654
+     - 50.215
    * - sampler asymmetry (ps)
      - +1.55
      - -0.46
@@ -513,17 +525,17 @@ from the top and sampler benches of the same run, beside the model's figure.
      - +0.102
      - -0.025
    * - probability of a one, transistors (%)
-     - 49.852
-     - 49.822
-     - 50.139
-     - 49.840
-     - 50.110
+     - 49.847
+     - 49.864
+     - 50.055
+     - 49.756
+     - 50.189
    * - probability of a one, model (%)
      - 49.984
-     - 49.884
-     - 50.103
-     - 50.075
-     - 50.068
+     - 49.879
+     - 50.163
+     - 50.156
+     - 50.171
 
 The top bench's other figures are listed in the following table. The capture
 margin is the time that WIN_H and WIN_L stay valid after a slow edge, less
@@ -540,11 +552,11 @@ margin is the time that WIN_H and WIN_L stay valid after a slow edge, less
      - sf
      - fs
    * - final code
-     - 78
+     - 79
      - 90
-     - 88
+     - 87
      - 110
-     - 70
+     - 71
    * - fast ring (MHz)
      - 248.8
      - 192.7
@@ -558,30 +570,30 @@ margin is the time that WIN_H and WIN_L stay valid after a slow edge, less
      - 20.44
      - 21.68
    * - capture margin (ns)
-     - 3.53
-     - 5.17
-     - 3.81
-     - 3.44
-     - 3.86
+     - 3.54
+     - 4.96
+     - 3.84
+     - 3.45
+     - 3.92
    * - edge at the sampler input (ps)
      - 68
      - 87
      - 62
-     - 83
+     - 89
      - 84
    * - power (uW)
-     - 374.4
-     - 234.1
-     - 589.5
-     - 287.6
-     - 347.2
+     - 247.3
+     - 156.9
+     - 428.4
+     - 193.8
+     - 235.0
 
 5 Calibration curves
 ====================
 
 The curves below are drawn by ``scripts/plot_datasheet.py`` (``make
 datasheet-plots``) from the run folders of the clean-clone CI run of commit
-b368ec4 (started 2026-12-25 04:44 UTC), the run of section 4. The corrector's
+e8c9082 (started 2026-12-25 11:37 UTC), the run of section 4. The corrector's
 transfer
 at the corners comes from the model bench's corrector grid, which reads each
 code after it has settled.
@@ -684,10 +696,10 @@ period, which gives sigma. Flicker moves the period's mean and is carried by
 the model, but it is not credited as entropy.
 
 The model's figures in the same run are listed in the following table. The
-model calibrates to within three codes of the transistors at tt (81 against
-78), and its calibrated duty lies 0.132% from theirs. At the other corners,
+model calibrates to within two codes of the transistors at tt (81 against
+79), and its calibrated duty lies 0.136% from theirs. At the other corners,
 where the specification does not compare them, the two differ by up to
-0.235% (sf). The
+0.400% (sf). The
 model takes the settled duty of each code, while in the whole circuit the
 corrector settles 11 to 21 ns after a code change (corrector_settling), into
 the window; that cause has not been separated by a run.
@@ -715,29 +727,29 @@ the window; that cause has not been separated by a run.
      - 48.92
      - 46.13
    * - balance point Db (%)
-     - 49.967
-     - 49.931
-     - 50.102
-     - 50.010
-     - 50.174
+     - 49.989
+     - 49.983
+     - 50.176
+     - 50.075
+     - 50.219
    * - final code
      - 81
      - 92
-     - 90
-     - 118
-     - 72
+     - 91
+     - 119
+     - 73
    * - calibrated duty (%)
-     - 49.946
-     - 49.893
-     - 50.089
-     - 49.973
-     - 50.093
+     - 49.945
+     - 49.888
+     - 50.149
+     - 50.054
+     - 50.197
    * - probability of a one (%)
      - 49.984
-     - 49.884
-     - 50.103
-     - 50.075
-     - 50.068
+     - 49.879
+     - 50.163
+     - 50.156
+     - 50.171
    * - thermal jitter sigma (ps, estimate)
      - 33.7
      - 39.2
@@ -780,22 +792,22 @@ estimates are printed, and the lower is the row's figure.
      - 677
    * - most-common-value estimate
      - 0.995
-     - 0.991
+     - 0.994
+     - 0.989
+     - 0.990
      - 0.992
-     - 0.995
-     - 0.993
    * - jitter bound
      - 0.210
      - 0.142
-     - 0.139
-     - 0.222
-     - 0.179
+     - 0.138
+     - 0.220
+     - 0.177
    * - min_entropy (estimate)
      - 0.210
      - 0.142
-     - 0.139
-     - 0.222
-     - 0.179
+     - 0.138
+     - 0.220
+     - 0.177
 
 The slow ring is too quiet for the stretch row's 0.99. The jitter bound needs
 Q of 0.27 to 0.32 with the model's bias at each corner, which is 104 ps of
@@ -843,8 +855,10 @@ clock-to-Q of 0.9 to 2.4 ns, and require CODE within 2 ns of the edge. The
      - 247, 38 of them flip-flops
      - with taps and buffers after routing, die 6,362 um2
 
-The logic's 61.4 uW comes in addition to the analog macro's 374.4 uW at tt,
-which the power row holds with the monitor's schematic.
+The logic's 61.4 uW comes in addition to the analog macro's 247.3 uW at tt
+with the monitor's schematic (row power), and 307.3 uW with the drawn
+monitor's extraction (own row power_drawn of the monitor's configuration),
+both from the run of section 4.
 
 8.2 Layout
 ----------
@@ -861,9 +875,10 @@ monitor is shown below.
 .. image:: monitor.png
    :width: 90%
 
-The drawn cells are judged by their own configuration. Its results in the
-clean-clone CI run of commit b368ec4 (2026-12-25, 04:44 UTC) are listed in the
-following table.
+The drawn cells are judged by their own configuration, which also runs the
+top bench at tt with their extractions in the whole circuit for its own row
+power_drawn. Its results in the clean-clone CI run of commit e8c9082
+(2026-12-25, 11:37 UTC) are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -876,16 +891,19 @@ following table.
    * - LVS
      - monitor and bias cell match their schematics
    * - Area
-     - monitor 31,134 um2, bias 785 um2
+     - monitor 32,481 um2, bias 785 um2
    * - monitor_balance (extracted)
-     - 0.166% (tt), no decision (ss and ff), 5.93% (sf), 0.086% (fs), open
+     - 0.508% (tt), 0.456% (ff), 0.593% (fs), no decision (ss and sf), open
+   * - power_drawn (uW)
+     - 307.3 at tt against 400 with the drawn monitor's extraction; open only
+       because the other blocks are simulated from their schematics
    * - Fault
      - crossed_chain (a mislabelled chain pin) caught by LVS
 
-The extracted monitor is not yet balanced. With it in the whole circuit,
-residual_error is missed at every corner but fs, and at sf the calibration
-ends with CAL_FAULT set. Every other bench therefore simulates the monitor's
-schematic.
+The extracted monitor is not yet balanced; its balance follows the window
+gate's timing and the splitter's node loads. With it in the whole circuit,
+residual_error reads 0.436% at tt in the same run. Every other bench
+therefore simulates the monitor's schematic.
 
 9 Open limits
 =============
@@ -902,37 +920,37 @@ project's open-items list gives each one's reason and attempts in full.
      - Figure
      - Reason
    * - balance_error
-     - 0.925% worst of 30 (8 above 0.35%)
+     - 0.622% worst of 30 (10 above 0.35%)
      - the monitor's steering switches and the dump of its shared window current set about 0.3% sigma, and the larger MIM first nodes give the sense threshold and the finish current more weight
-   * - supply_shift at ss
-     - 0.306%
-     - the calibration under the wave ends two codes below the quiet one at ss
    * - corrector_step
-     - 0.300% (ss), 0.257% (sf), 0.360% (fs)
+     - 0.301% (ss), 0.258% (sf), 0.360% (fs)
      - each leg that switches on loses a part of an LSB where the ramp cascode has little headroom
    * - corrector_settling
      - 11.3 to 21.3 ns against 6 ns
      - the long ramp cascodes' bias settles slowly after a code change
    * - corrector_mismatch
-     - 0.511% worst of 30
+     - 0.510% worst of 30
      - leg mismatch at the major transitions
    * - sampler_asymmetry
      - 3.90 ps at sf
      - the track-and-hold sampler is not single-phase clocked
    * - monitor_balance, extracted monitor
-     - 5.93% at sf, no decision at ss and ff
-     - the drawn window gate's wiring sets the balance, so every bench still simulates the monitor's schematic
+     - 0.508% (tt), 0.593% (fs), no decision at ss and sf
+     - the drawn window gate's timing and the splitter's node loads set the balance, so every bench still simulates the monitor's schematic
    * - residual_error on the extracted monitor
-     - missed at every corner but fs, CAL_FAULT at sf
+     - 0.436% at tt, the only corner run with the present drawing
      - the drawn monitor's balance
+   * - power_drawn
+     - 307.3 uW at tt, within the limit on the netlist run
+     - the whole-circuit bench simulates the blocks other than the monitor and the bias cell from their schematics, which are not drawn
    * - min_entropy (stretch)
-     - 0.139 to 0.222
+     - 0.138 to 0.220
      - the slow ring is a plain weak ring (section 7)
    * - corrector-leg fault
      - caught with steps of 0.88% to 1.70%, not counted
      - signoff counts no catch on corrector_step while that row misses without the fault
    * - planted splitter slip on the model's row
-     - caught on balance_nominal in CI
+     - caught on balance_typical in CI
      - a catch on model_p_one reruns the model's whole-circuit calibration, which CI's time does not allow
    * - CI time
      - see the project's README

@@ -569,8 +569,8 @@ about 100 to 190 ps after its clock edge, so two cycles at tt counted as misses
 and works read 0. A cycle is now skipped when a fast edge lies within 300 ps of
 the slow edge.
 
-5.6 Supply wave after the gate and corrector changes (open)
------------------------------------------------------------
+5.6 Supply wave after the gate and corrector changes (met)
+----------------------------------------------------------
 
 In the clean-clone CI run of commit 848abc9 (18:13 UTC) the calibration under
 the supply wave at ss ended at code 87 against code 92 for the quiet one, a
@@ -579,6 +579,12 @@ Before the window gate was resized and the corrector's ramp cascodes were
 lengthened, ss read 0.020%. The ripple bench was not run on the changed
 circuit before that CI run, and which of the two changes moves the monitor's
 decisions under the wave has not been found yet.
+
+In the clean-clone CI run of commit e8c9082 (11:37 UTC) the calibration under
+the wave at ss ended at code 90, the quiet one's code, a shift of 0.035%, and
+tt read 0.022%, so the row is met. That commit releases the bench's reset at
+150 ns instead of 300 ns, which moves the wave's phase against the windows,
+and holds the monitor after CAL_DONE; no run has separated the two.
 
 5.7 Power with the drawn monitor
 --------------------------------
@@ -612,6 +618,20 @@ runs on from that state. In the same scratch bench the held monitor draws
 11:34 UTC), and both chains fire again in the second slow cycle after HOLD
 falls. The structure is kept: two chains of four P-type units, the NAND
 arbiter, and the drawn monitor interleaved.
+
+In the clean-clone CI run of commit e8c9082 (11:37 UTC) the macro takes
+307.3 uW at tt with the drawn monitor's extraction (own row power_drawn, judged
+by signoff on that netlist only because the other blocks are not drawn) and
+247.3 uW with the monitor's schematic (row power), against 672.4 and 374.4 uW
+before. Every row that held before still holds in that run except
+model_agreement, which section 6.10 deals with; supply_shift is now met at ss
+(section 5.6). The extracted monitor's balance point moved: 0.508% at tt and
+0.593% at fs against 0.166% and 0.086% before, 0.456% at ff where it gave no
+decision, and no decision at ss and sf, so the open row monitor_balance now
+misses at every corner. The drawn window gate's CK rises through the new
+series switch and the splitter's y node carries the HOLD device; with that
+device drawn at the splitter's far end instead, tt read 0.882% (``signoff
+sim`` run of 12:23 UTC), so it stays beside the y trim.
 
 Tried on the way and not kept:
 
@@ -780,6 +800,15 @@ ring's edges by 1.2 ns against the default, and the corrector sweep at a 25 ps
 step with ``chgtol=1e-16`` took longer over its first microsecond than the
 10 ps sweep with the default tolerances.
 
+The CI run that landed commit 7902693 took 6955 s by CI's own report. The
+clean-clone CI run of commit e8c9082 (11:37 UTC) took 107.7 minutes (6459 s,
+806 core-minutes at normal priority): its spec check 105.9 minutes with the
+monitor configuration's new whole-circuit run at tt beside it (25.6 minutes),
+and its faults check 1.5 minutes, since the two planted monitor faults are now
+judged on balance_typical, one balance run at tt each. The benches also
+release RST_N or EN at 150 ns instead of 300 ns, 150 ns less of each
+whole-circuit run from reset, which lasts about 2.2 us at tt.
+
 The whole-circuit calibrations set the floor. The spec check holds sixteen of
 them (five top runs from reset, five from EN, residual_slow_hot, four ripple
 runs and the model's run at tt), each 20 to 40 minutes on this machine, which
@@ -804,6 +833,20 @@ rising crossing of code 32's window was reported at 129.983 ns for a window that
 starts at 130 ns, because ngspice's measurement interpolates inside the time
 step that holds the window's start. The bench now accepts a first crossing up
 to 50 ps before the window, and sample 21 rerun alone reads 0.647%.
+
+6.10 Calibrated duty over whole slow cycles
+-------------------------------------------
+
+The top bench took the calibrated duty over 32 fast periods from the first
+slow edge after CAL_DONE, which is 2.6 slow cycles. In the clean-clone CI run
+of commit e8c9082 (11:37 UTC) the duty of single slow cycles at the held code
+at tt spread over 49.78% to 49.88%, and the 32-period window read 49.784%, so
+model_agreement read 0.161% against 0.15% while the model calibrated as
+before. The duty is now the mean over the same four whole slow cycles as the
+power, which gives every part of the slow period its weight. Taken again from
+that run's waveforms, it reads 0.191% (tt), 0.127% (ss), 0.041% (ff), 0.346%
+(sf) and 0.215% (fs) from 50%, against 0.216%, 0.139%, 0.031%, 0.341% and
+0.218% with the 32-period window, and model_agreement reads 0.136%.
 
 7 Layout
 ========

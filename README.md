@@ -62,15 +62,20 @@ or while CAL_FAULT is set.
 
 ## 4 Results
 
-Every figure below comes from the clean-clone CI run of commit b368ec4, started on
-2026-12-25 at 04:44 UTC (the whole `signoff run signoff/mikro_toss.toml` inside it).
+Every figure below comes from the clean-clone CI run of commit e8c9082, started on
+2026-12-25 at 11:37 UTC (the whole `signoff run signoff/mikro_toss.toml` inside it).
 The own row residual_slow_hot runs the top bench with slow devices and high passives
 at 1.98 V and 125 C, where the fast ring runs at its longest period of the range.
 The bias cell is simulated from its extraction and every other block from its
 schematic, the monitor included, so residual_error, which the specification asks of
-the extracted monitor, is met on the schematic only, and is missed at every corner
-but fs with the drawn monitor (0.755% at tt, 3.52% at ss, 1.11% at ff, 6.13% at sf and 0.253% at fs), which at sf also ends the calibration with
-CAL_FAULT set (signoff sim runs of the top bench with the drawn monitor's extraction, 2026-12-25 06:54 to 07:25 UTC). The mismatch samples are at tt.
+the extracted monitor, is met on the schematic; with the drawn monitor it reads
+0.436% at tt, the only corner run with the present drawing (the monitor's
+configuration in the same CI run, taken again from its waveforms as below), and before the monitor's HOLD devices were drawn
+it missed at every corner but fs (signoff sim runs, 2026-12-25 06:54 to 07:25 UTC). The mismatch samples are at tt.
+The calibrated duties (residual rows, model_agreement and the duty tables) were taken
+again from that run's waveforms by the present `scripts/measure_top.py`, which averages
+the duty over four whole slow cycles (commit e2d534f, after that run); that run itself
+printed them over 32 fast periods and read model_agreement 0.161%.
 Model rows come from the real-number model on block-simulated parameters. Limits are
 the specification's or the project's own, and rows marked open are listed with their
 reasons in `signoff/pending`. The datasheet ("mikro-toss datasheet", section 4) gives
@@ -80,28 +85,29 @@ the same table with the corners and the source of every row.
 |----------------------------|---------------|--------|--------|--------|--------|--------|-------|
 | function_typical           | works = 1     | 1      |        |        |        |        | met   |
 | function                   | works = 1     | 1      | 1      | 1      | 1      | 1      | met   |
-| residual_error (%)         | at most 0.5   | 0.187  | 0.169  | 0.125  | 0.262  | 0.135  | met on the schematic monitor, missed with the drawn monitor |
-| residual_error_stretch (%) | at most 0.25  | 0.187  | 0.169  | 0.125  | 0.262  | 0.135  | missed at sf (stretch)        |
-| residual_slow_hot (%)      | at most 0.5   |        | 0.077  |        |        |        | met at 1.98 V and 125 C |
+| residual_error (%)         | at most 0.5   | 0.191  | 0.127  | 0.041  | 0.346  | 0.215  | met on the schematic monitor, 0.436% at tt with the drawn monitor |
+| residual_error_stretch (%) | at most 0.25  | 0.191  | 0.127  | 0.041  | 0.346  | 0.215  | missed at sf (stretch)        |
+| residual_slow_hot (%)      | at most 0.5   |        | 0.083  |        |        |        | met at 1.98 V and 125 C |
 | calibration_cycles         | at most 40    | 33     | 33     | 33     | 33     | 33     | met   |
-| power (uW)                 | at most 400   | 374.4  |        |        |        |        | met   |
-| balance_error (%)          | at most 0.35  | 0.925 (worst of 30, 8 above) |  |  |  |        | open  |
-| balance_nominal (%)        | at most 0.35  | 0.053  | 0.118  | 0.134  | 0.048  | 0.194  | met   |
-| corrector_low (%)          | at most 44    | 39.81  | 35.33  | 42.76  | 35.29  | 39.67  | met   |
-| corrector_high (%)         | at least 56   | 60.52  | 61.10  | 56.83  | 57.63  | 62.36  | met   |
-| corrector_step (%)         | at most 0.25  | 0.236  | 0.300  | 0.198  | 0.257  | 0.360  | open  |
-| corrector_settling (ns)    | at most 6     | 14.45  | 11.33  | 11.67  | 21.28  | 14.46  | open  |
-| corrector_mismatch (%)     | at most 0.25  | 0.511 (worst of 30, 8 above) | | |  |        | open  |
-| supply_shift (%)           | at most 0.25  | 0.029  | 0.306  |        |        |        | open  |
+| power (uW)                 | at most 400   | 247.3  |        |        |        |        | met   |
+| balance_error (%)          | at most 0.35  | 0.622 (worst of 30, 10 above) |  |  |  |        | open  |
+| balance_nominal (%)        | at most 0.35  | 0.016  | 0.036  | 0.192  | 0.121  | 0.247  | met   |
+| balance_typical (%)        | at most 0.35  | 0.016  |        |        |        |        | met   |
+| corrector_low (%)          | at most 44    | 39.88  | 35.33  | 42.81  | 35.29  | 39.67  | met   |
+| corrector_high (%)         | at least 56   | 60.45  | 61.09  | 56.85  | 57.63  | 62.36  | met   |
+| corrector_step (%)         | at most 0.25  | 0.228  | 0.301  | 0.189  | 0.258  | 0.360  | open  |
+| corrector_settling (ns)    | at most 6     | 14.45  | 11.33  | 11.67  | 21.29  | 14.46  | open  |
+| corrector_mismatch (%)     | at most 0.25  | 0.510 (worst of 30, 7 above) |  |  |  |        | open  |
+| supply_shift (%)           | at most 0.25  | 0.022  | 0.035  |        |        |        | met   |
 | startup (ns)               | at most 1000  | 130.7  | 158.6  | 116.4  | 145.5  | 132.6  | met   |
 | enable_function            | works = 1     | 1      | 1      | 1      | 1      | 1      | met   |
-| enable_residual (%)        | at most 0.5   | 0.083  | 0.251  | 0.014  | 0.392  | 0.130  | met   |
-| fire_margin (%)            | at least 10   | 26.1   | 17.8   | 22.6   | 16.7   | 13.8   | met   |
+| enable_residual (%)        | at most 0.5   | 0.207  | 0.133  | 0.045  | 0.311  | 0.210  | met   |
+| fire_margin (%)            | at least 10   | 25.5   | 17.2   | 22.7   | 17.2   | 12.6   | met   |
 | bias_current (uA)          | at most 40    | 10.20  | 9.88   | 10.66  | 9.89   | 10.30  | met   |
 | sampler_asymmetry (ps)     | at most 3     | 1.55   | 0.46   | 0.61   | 3.90   | 1.06   | open  |
-| model_agreement (%)        | at most 0.15  | 0.132  |        |        |        |        | met (model) |
-| model_p_one (%)            | at most 0.5   | 0.016  | 0.116  | 0.103  | 0.075  | 0.068  | met (model) |
-| min_entropy (bit/bit)      | at least 0.99 | 0.210  | 0.142  | 0.139  | 0.222  | 0.179  | missed (stretch, model estimate) |
+| model_agreement (%)        | at most 0.15  | 0.136  |        |        |        |        | met (model) |
+| model_p_one (%)            | at most 0.5   | 0.016  | 0.121  | 0.163  | 0.156  | 0.171  | met (model) |
+| min_entropy (bit/bit)      | at least 0.99 | 0.210  | 0.142  | 0.138  | 0.220  | 0.177  | missed (stretch, model estimate) |
 | logic_bench                | 0 failures    | 0      |        |        |        |        | met   |
 | logic_reset                | 0 unknowns    | 0      |        |        |        |        | met   |
 | flow_violations            | 0             | 0      |        |        |        |        | met   |
@@ -115,11 +121,11 @@ the same run.
 
 | Figure                                     | tt     | ss     | ff     | sf     | fs     |
 |--------------------------------------------|--------|--------|--------|--------|--------|
-| calibrated duty (%)                        | 49.813 | 49.831 | 50.125 | 49.738 | 50.135 |
+| calibrated duty (%)                        | 49.809 | 49.873 | 50.041 | 49.654 | 50.215 |
 | sampler asymmetry (ps)                     | +1.55  | -0.46  | +0.61  | +3.90  | -1.06  |
 | sampler asymmetry over the fast period (%) | +0.039 | -0.009 | +0.014 | +0.102 | -0.025 |
-| probability of a one, transistors (%)      | 49.852 | 49.822 | 50.139 | 49.840 | 50.110 |
-| probability of a one, model (%)            | 49.984 | 49.884 | 50.103 | 50.075 | 50.068 |
+| probability of a one, transistors (%)      | 49.847 | 49.864 | 50.055 | 49.756 | 50.189 |
+| probability of a one, model (%)            | 49.984 | 49.879 | 50.163 | 50.156 | 50.171 |
 
 The top bench's other figures from the same run are given in the following table.
 The capture margin is the time that WIN_H and WIN_L stay valid after a slow edge,
@@ -127,14 +133,14 @@ less 1 ns for the logic's clock insertion and hold.
 
 | Figure (top bench)      | tt     | ss     | ff     | sf     | fs     |
 |-------------------------|--------|--------|--------|--------|--------|
-| final_code              | 78     | 90     | 88     | 110    | 70     |
+| final_code              | 79     | 90     | 87     | 110    | 71     |
 | fast_mhz                | 248.8  | 192.7  | 227.9  | 262.7  | 237.0  |
 | slow_mhz                | 20.03  | 15.71  | 20.95  | 20.44  | 21.68  |
-| capture_margin_ns       | 3.53   | 5.17   | 3.81   | 3.44   | 3.86   |
-| power_uw                | 374.4  | 234.1  | 589.5  | 287.6  | 347.2  |
+| capture_margin_ns       | 3.54   | 4.96   | 3.84   | 3.45   | 3.92   |
+| power_uw                | 247.3  | 156.9  | 428.4  | 193.8  | 235.0  |
 
 The logic (calibrator and decimator, 247 instances) takes 61.4 uW at tt and 20 MHz
-in the flow's power report, beside the analog macro's 374.4 uW. The model's
+in the flow's power report, beside the analog macro's 247.3 uW. The model's
 min-entropy is an estimate from the slow ring's .noise figures: the plain weak ring's
 33 to 39 ps of thermal jitter a period is 3.1 to 3.7 times too little for 0.99 at
 50 kb/s (datasheet, section 7). The crossing runs are listed in the crossings table,
@@ -152,24 +158,24 @@ layout is shown below (`make layout-png`).
 
 ![Drawn monitor](doc/monitor.png)
 
-`signoff run signoff/monitor.toml` judges both cells. The results of its run in
-the clean-clone CI run of commit b368ec4 (2026-12-25, 04:44 UTC) are listed in the
-following table.
+`signoff run signoff/monitor.toml` judges both cells, and runs the top bench at tt with
+their extractions in the whole circuit for its own row power_drawn. The results of its
+run in the clean-clone CI run of commit e8c9082 (2026-12-25, 11:37 UTC) are listed in
+the following table.
 
 | Check            | Result                                                          |
 |------------------|-----------------------------------------------------------------|
 | DRC              | zero errors in the kit's KLayout deck and Magic's full rules    |
 | LVS              | both cells match their schematics                               |
-| Area             | monitor 31,134 um2, bias 785 um2                                |
-| monitor_balance  | open: 0.166% at tt, no decision (99) at ss and ff, 5.93% at sf, 0.086% at fs |
+| Area             | monitor 32,481 um2, bias 785 um2                                |
+| monitor_balance  | open: 0.508% at tt, 0.456% at ff, 0.593% at fs, no decision (99) at ss and sf |
+| power_drawn (uW) | 307.3 at tt against 400, with the drawn monitor's extraction; open only because the other blocks are simulated from their schematics |
 | Fault            | crossed_chain (a mislabelled chain pin) caught by LVS           |
 
-The extracted monitor is not yet balanced. With it in the whole circuit, residual_error
-is missed at every corner but fs, and at sf the calibration ends with CAL_FAULT set.
-At sf the splitter's node loads and the
-starver's late cut let chain H lead, at ss one chain fires after the next slow edge
-of the bench's 50 ns slow period, and at ff the arbiter's decision disagrees with a
-lead of over 10 ps (design notes, sections 7.8 and 7.9). The models configuration
+The extracted monitor is not yet balanced: in that run monitor_balance reads 0.508% at
+tt, 0.456% at ff and 0.593% at fs, and at ss and sf one chain fires after the next slow
+edge of the bench's 50 ns slow period. The balance follows the window gate's timing and
+the splitter's node loads (design notes, sections 7.8, 7.9 and 5.7). The models configuration
 therefore still simulates the monitor's schematic.
 
 ## 6 Build and test
@@ -194,39 +200,47 @@ signed off, so the project is not signed off while `signoff/pending` holds a row
 `make test`, which runs the two sign-off configurations side by side. The last
 clean-clone CI run, on this machine's 8 cores with an empty HOME, is listed in the
 following table. The core-minutes are the machine's busy CPU time at normal priority
-over the run, read from the kernel's counters. This machine runs the benches about
-3.5 times slower than the one of the earlier CI runs (the top bench at tt alone took
-more than 24 minutes of CPU, against 6.9).
+over the run, read from the kernel's counters; a run of the monitor's configuration
+at the lowest priority ran beside it from 12:25 UTC and took 35 more. This machine
+runs the benches about 3.5 times slower than the one of the earlier CI runs (the top
+bench at tt alone took more than 24 minutes of CPU, against 6.9).
 
-| Run (commit b368ec4, started 2026-12-25 04:44 UTC) | Wall time          | Core-minutes |
+| Run (commit e8c9082, started 2026-12-25 11:37 UTC) | Wall time          | Core-minutes |
 |----------------------------------------------------|--------------------|--------------|
-| `.ci/run` in a clean clone                         | 122.0 min (7320 s) | 846          |
-| `signoff run signoff/mikro_toss.toml`, spec check  | 95.8 min (5745 s)  |              |
-| its faults check (3 faults, two cores each)        | 25.9 min (1554 s)  |              |
-| `signoff run signoff/monitor.toml`, beside it      | 6 min              |              |
+| `.ci/run` in a clean clone                         | 107.7 min (6459 s) | 806          |
+| `signoff run signoff/mikro_toss.toml`, spec check  | 105.9 min (6351 s) |              |
+| its faults check (3 faults, two cores each)        | 1.5 min (88 s)     |              |
+| `signoff run signoff/monitor.toml`, beside it      | 26 min             |              |
+
+That run ended with SIGNOFF FAIL on both configurations: the monitor's row
+power_drawn was not listed as open (it is judged on extracted netlists, and the
+whole-circuit bench's other blocks are not drawn), model_agreement read 0.161%
+with the duty taken over 32 fast periods, and supply_shift, now met, still had its
+open item. The next commits list power_drawn (a run of the monitor's configuration
+alone in a clean clone of commit a07db36 then ended SIGNOFF OPEN, exit 0), take the
+duty over four whole slow cycles (0.136% on the same waveforms) and remove that
+item; the tree as submitted was not run whole.
 
 The longest single runs of that CI, from its run folders, are given in the following
 table.
 
 | Run                                   | Wall time  |
 |---------------------------------------|------------|
-| corrector sweep at ss (10 ps step)    | 45.5 min   |
-| corrector sweep at ff (10 ps step)    | 44.6 min   |
-| ripple at ss (two simulations)        | 39.1 min   |
-| model at tt (with its top run)        | 29.9 min   |
-| top at ss                             | 26.7 min   |
+| corrector sweep at ss (10 ps step)    | 54.2 min   |
+| corrector sweep at ff (10 ps step)    | 50.8 min   |
+| corrector sweep at fs (10 ps step)    | 48.3 min   |
+| ripple at ss (two simulations)        | 41.0 min   |
+| top at tt with the drawn monitor      | 25.6 min   |
 
-That CI ended 2 minutes past CI's 120, after a faults check of 26 minutes in which
-the planted splitter slip's row model_p_one reran the model at all five corners on
-two cores, with its whole-circuit calibration at tt. The slip is now judged on
-balance_nominal (commit 2dd3321), a faults run of five short balance runs, which took
-5.7 minutes in the same CI for the crossed-input fault on the same row; with the slip
-the row failed at all five corners (2.33% to 6.89%) in a faults-only run of that
-commit (06:27 UTC). The whole CI should therefore take about 102 minutes on this
-machine; it was not run whole again. The
-whole CI stays over the 180 core-minutes that a machine of 2 cores can run within
-CI's 120 minutes (listed as ci_time in `signoff/pending`): the sixteen whole-circuit
-calibrations of the spec check alone take 20 to 40 minutes each here.
+The CI run that landed commit 7902693 took 6955 s by CI's own report. This one
+adds the monitor configuration's whole-circuit run at tt (row power_drawn) and
+saves time in two places: the benches release RST_N or EN at 150 ns instead of
+300 ns, and the two planted monitor faults are judged on balance_typical, one
+balance run each, so the faults check took 1.5 minutes against 26 in the
+clean-clone CI run of commit b368ec4. The whole CI stays over the 180 core-minutes
+that a machine of 2 cores can run within CI's 120 minutes (listed as ci_time in
+`signoff/pending`): the sixteen whole-circuit calibrations of the spec check alone
+take 20 to 40 minutes each here.
 
 ## 7 Files
 
