@@ -201,7 +201,7 @@ signed off, so the project is not signed off while `signoff/pending` holds a row
 clean-clone CI run, on this machine's 8 cores with an empty HOME, is listed in the
 following table. The core-minutes are the machine's busy CPU time at normal priority
 over the run, read from the kernel's counters; a run of the monitor's configuration
-at the lowest priority ran beside it from 12:25 UTC and took 35 more. This machine
+at the lowest priority ran beside it from 12:22 UTC and took 35 more. This machine
 runs the benches about 3.5 times slower than the one of the earlier CI runs (the top
 bench at tt alone took more than 24 minutes of CPU, against 6.9).
 
