@@ -16,6 +16,7 @@ POWER_CYCLES = 4           # slow cycles in the duty and power window
 LOGIC_CAPTURE_NS = 1.0     # clock insertion plus hold of the calibrator's registers
 FIRST_VOTED_CYCLE = 7      # slow cycles after release before the first window the search reads
 SAMPLER_APERTURE = 300e-12 # the sampler takes D up to about 190 ps after its clock edge (sampler bench, fs)
+CALIBRATION_LIMIT = 40     # slow cycles from release to CAL_DONE, the specification's limit
 CODE_BITS = [f"code{bit}" for bit in range(7, -1, -1)]
 
 
@@ -40,15 +41,24 @@ def measure(waves, vdd):
     release = float(releases.max())
     slow_edges = crossings(time, slow, half, 1)
     done = done[done > release]
-    if not len(done):
-        raise WaveformError("CAL_DONE never rises after the release")
-    done = float(done[0])
     end = time[-1]
+    fault = level_at(time, vector(waves, "cal_fault"), end) > half
+    figures["cal_fault"] = int(fault)
+
+    # A calibration that never ends is a figure, the slow cycles run without
+    # CAL_DONE, if the run went on past the specification's 40 cycles
+    if not len(done):
+        cycles = int(np.sum(slow_edges > release))
+        if cycles <= CALIBRATION_LIMIT:
+            raise WaveformError(f"CAL_DONE never rises, and the run ends {cycles} slow cycles after the release")
+        figures["cal_cycles"] = cycles
+        figures["works"] = 0
+        return figures
+    done = float(done[0])
 
     # Cycles, code and flags
     figures["cal_cycles"] = int(np.sum((slow_edges > release) & (slow_edges <= done + 1e-9)))
     final = code_at(waves, time, end, vdd)
-    fault = level_at(time, vector(waves, "cal_fault"), end) > half
     figures["final_code"] = final
 
     # Running part after calibration

@@ -22,9 +22,9 @@ DONE = FIRST_EDGE + 32 * SLOW + 0.5e-9
 
 
 def run(duty=0.496, code=75, fault=False, current=100e-6, win_hold=4e-9, fire_h=38e-9, fire_l=40e-9, from_enable=False,
-        done=DONE):
+        done=DONE, cycles_after=5.5):
     # five slow cycles after CAL_DONE, as the bench's sequencer runs
-    time = np.arange(0, DONE + 5.5 * SLOW, 5e-12)
+    time = np.arange(0, DONE + cycles_after * SLOW, 5e-12)
     fast = square(time, 4e-9, duty, VDD, edge=40e-12, delay=1.0e-9)
     slow = square(time, SLOW, 0.5, VDD, edge=60e-12, delay=FIRST_EDGE)
     edges = FIRST_EDGE + SLOW * np.arange(0, int(time[-1] / SLOW))
@@ -99,9 +99,24 @@ def test_margin_follows_the_later_chain():
     assert measure(run(fire_h=38e-9, fire_l=44e-9), VDD)["fire_margin_pct"] == pytest.approx(12, abs=0.2)
 
 
-def test_calibration_never_done_fails():
+def test_calibration_never_done_in_a_short_run_fails():
+    # the run ends 38 slow cycles after the release, before the limit of 40
     with pytest.raises(WaveformError):
         measure(run(done=1.0), VDD)
+
+
+def test_calibration_never_done_counts_every_cycle():
+    # the sequencer's time-out: the run goes on 64 slow cycles without CAL_DONE
+    figures = measure(run(done=1.0, fault=True, cycles_after=32.5), VDD)
+    assert figures["cal_cycles"] == 65
+    assert figures["cal_fault"] == 1
+    assert figures["works"] == 0
+    assert "duty_error_pct" not in figures
+
+
+def test_fault_is_its_own_figure(good):
+    assert good["cal_fault"] == 0
+    assert measure(run(fault=True), VDD)["cal_fault"] == 1
 
 
 def test_firing_counts_from_the_first_voted_window():
