@@ -13,8 +13,8 @@ C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=RST}
 C {devices/ipin.sym} -400 -100 0 0 {name=p6 lab=RST_N}
 C {devices/opin.sym} -300 -60 0 0 {name=p7 lab=OUT}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MF W=6 L=3 nf=1 model=pfet_01v8 spiceprefix=X}
-T {finish current of about five window currents, long so its matching is set by its area at a low gm/Id} 40 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MF W=10 L=2 nf=1 model=pfet_01v8 spiceprefix=X}
+T {finish source, W/L 5: with the drawn wiring the unit fires about 8.7 ns after DONE at sf; its area keeps its matching} 40 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=finish}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=FINISH_N}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=NODE}

@@ -12,8 +12,8 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=RST}
 C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=RST_N}
 C {devices/opin.sym} -300 -100 0 0 {name=p6 lab=OUT}
 
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MX W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
-T {XIN switch straight from VDD, so the unit is a short logic delay} 40 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MX W=1.5 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+T {XIN switch straight from VDD, so the unit is a short logic delay into its drawn node; the 1 um NMOS MR still overpowers it at reset} 40 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l2 lab=XIN}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l3 lab=node}
@@ -33,8 +33,8 @@ C {devices/lab_pin.sym} 780 -100 0 0 {name=l10 lab=OUT}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l12 lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=MS W=0.84 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-T {sense device} 1240 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=MS W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {sense device, wide for the drawn link of about 20 fF to the next unit} 1240 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l13 lab=OUT}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l14 lab=node}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l15 lab=VSS}

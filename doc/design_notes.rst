@@ -659,6 +659,95 @@ Tried on the way and not kept:
   code fell by 0.12% at sf against the same code while calibrating
   (enable_residual 0.563% at sf, ``signoff sim`` runs of 11:04 to 11:30 UTC).
 
+5.8 Calibration with the drawn monitor at fs and sf
+---------------------------------------------------
+
+With the drawn monitor's extraction (HOLD devices drawn) in the whole circuit
+the calibration at sf gave no CAL_DONE within the bench sequencer's 64 slow
+cycles and set CAL_FAULT, and at fs it ended in 33 cycles with the later
+request only 3.35% of the slow period before the next slow edge (own rows
+calibration_drawn, cal_fault_drawn and fire_margin_drawn of the monitor's
+configuration, ``signoff sim`` run of 17:44 to 18:09 UTC). The drawn monitor
+decided too late in the slow period. The monitor alone at sf (bias cell, FAST at
+264 MHz and 50% through kit inverters, SLOW at 48.95 ns, HOLD low; scratch
+runs of 17:36 to 17:55 UTC) shows where, in ns after the slow edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Drawn
+     - Schematic
+   * - OPEN rises
+     - 10.3 to 10.9
+     - 7.6 to 8.2
+   * - DONE rises
+     - 29.4 to 29.9
+     - 26.4 to 27.0
+   * - first unit fires (after DONE)
+     - 15.1
+     - 10.9
+   * - each of units 2 to 4
+     - 0.65 to 0.73
+     - 0.18 to 0.19
+   * - WIN_H rises
+     - 47.7 to 48.3
+     - 38.2 to 38.8
+
+Most of the loss is in the finish. Each drawn first node carries 38.6 fF of
+wiring beside its 80 MIM units, so it stands at 0.22 V at DONE against
+0.31 V on the schematic, and the finish source (W = 6 um, L = 3 um) then needs
+15 ns to reach the sense threshold at sf. Its gate, FINISH_N, carries both
+finish sources' gates and fell through a 0.5 um NMOS, and the short units
+drive links of 17 to 25 fF with a 0.84 um pull-down. The window gate's
+falling-edge flip-flops drive OPEN_Q (24 fF) and DONE_Q (19 fF) with
+minimum devices into long-channel delay stages, so OPEN rises 3.4 ns after
+the falling edge that retimes it, near the next falling edge, against 0.8 ns
+on the schematic.
+
+The mend: the finish source is W = 10 um, L = 2 um, two and a half times the
+old W/L at about the same area, and the short units' XIN switch is 1.5 um and
+their pull-down 2 um. The structure is kept: two chains of four
+P-type units, the order of their requests, the NAND arbiter and the drawn
+monitor interleaved. In the same scratch bench the drawn first unit
+now fires 8.7 ns after DONE, each short unit takes 0.32 to 0.34 ns, and WIN_H
+rises 40.2 to 40.7 ns after the slow edge (scratch run of 18:37 UTC).
+
+In the whole circuit with the drawn monitor's extraction the calibration now
+ends in 33 slow cycles with CAL_FAULT low at every corner, and the later
+request falls 24.7% (tt), 18.1% (ss), 20.1% (ff), 9.45% (sf) and 11.9% (fs)
+of the slow period before the next slow edge (``signoff sim`` run of the top
+bench, 18:20 to 18:36 UTC), against no calibration at sf and 3.35% at fs
+before. At sf that stays under the 10% of the own row fire_margin_drawn,
+which is open. The calibrated duty with the drawn monitor reads 49.583% (tt),
+47.827% (ss), 48.999% (ff), 46.295% (sf) and 50.727% (fs), so residual_error
+with the drawn monitor is met at tt alone (open item monitor_extracted). On
+the schematic the balance point reads 0.076% (tt), 0.029% (ss), 0.192% (ff),
+0.210% (sf) and 0.247% (fs) from 50% (``signoff sim`` run of the balance
+bench, 18:20 to 18:25 UTC), against 0.016%, 0.036%, 0.192%, 0.121% and 0.247%
+in the clean-clone CI run of commit e8c9082; extracted it reads 0.678% (tt),
+0.341% (ff), 1.96% (sf) and 0.584% (fs), and gives no decision at ss, where a
+request comes 47.6 ns into the bench's 50 ns slow period (run of 18:25 to
+18:35 UTC).
+
+Tried on the way and not kept:
+
+* The finish source alone at W = 8 um, L = 2 um: the whole circuit calibrated
+  at fs and sf with CAL_FAULT low, but the firing margin read 10.4% at fs and
+  5.8% at sf (``signoff sim`` run of 17:44 to 17:59 UTC).
+* The finish enable's driver at 2 um for both devices, on top of the mend:
+  FINISH_N fell below 0.1 V 0.68 ns after DONE against 1.82 ns, and the firing
+  margin at sf rose to 11.7%, but the balance point moved to 0.175% (tt),
+  0.294% (ff) and 0.306% (sf) on the schematic, and the whole circuit with the
+  drawn monitor calibrated to 49.313% at tt (runs of 18:37 to 19:04 UTC).
+* The window gate's falling-edge flip-flop outputs and both delay lines three
+  times wider, so that OPEN and DONE would rise about 0.8 ns after their
+  falling edge in the drawn gate too: the reset, which ends when the open
+  flip-flop switches, became too short for the drawn reset nets, and at sf
+  the first units fired inside the window and the later units never fired
+  (scratch run of 18:03 UTC). The window gate is unchanged, so the drawn
+  gate's OPEN and DONE still rise late in the fast ring's high phase at sf.
+
 6 Benches
 =========
 

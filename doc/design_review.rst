@@ -272,8 +272,8 @@ findings are listed in the following table.
      - With the drawn monitor the macro takes 672 uW at tt; the window
        counter runs from FAST after CAL_DONE.
      - medium
-     - CAL_DONE holds the monitor: splitter input and counter clock cut,
-       counter set.
+     - CAL_DONE holds the monitor: splitter's second stage and counter
+       clock stopped, counter set.
      - Row power_drawn (``top`` bench, drawn monitor).
    * - R34
      - At ss, 1.98 V and 125 C a chain fires before DONE, and the
@@ -282,3 +282,10 @@ findings are listed in the following table.
      - First nodes of the ring's MIM units, a stronger finish cut after
        firing.
      - Row residual_slow_hot (``top`` bench).
+   * - R35
+     - With the drawn monitor the requests come up to 47 ns into a 49 ns
+       slow period at sf, so the calibration never ends.
+     - high
+     - Finish source and short units sized for the drawn wiring.
+     - Rows calibration_drawn, cal_fault_drawn and fire_margin_drawn
+       (``top`` bench).

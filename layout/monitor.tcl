@@ -49,18 +49,18 @@ dict set CELL_DEVICES detector_first {
     {MK   pmos    0.42  4     FB       VDD      SENSE}
     {MP   pmos    1     0.15  RST_N    VDD      SENSE}
     {MX   pmos    6     0.15  FB       VDD      FINISH}
-    {MF   pmos    6     3     FINISH_N FINISH   NODE}
+    {MF   pmos    10    2     FINISH_N FINISH   NODE}
     {MR   nmos    2     0.15  RST      VSS      NODE}
     {MS   nmos    10    2     NODE     VSS      SENSE}
 }
 dict set CELL_DEVICES detector_unit {
-    {MX   pmos    1     0.15  XIN      VDD      NODE}
+    {MX   pmos    1.5   0.15  XIN      VDD      NODE}
     {MP   pmos    0.5   0.15  RST_N    VDD      OUT}
     {MK   pmos    0.42  4     OUT_N    VDD      OUT}
     {MIP  pmos    0.42  0.15  OUT      VDD      OUT_N}
     {MR   nmos    1     0.15  RST      VSS      NODE}
     {MH   nmos    0.42  1     OUT      VSS      NODE}
-    {MS   nmos    0.84  0.15  NODE     VSS      OUT}
+    {MS   nmos    2     0.15  NODE     VSS      OUT}
     {MIN  nmos    0.42  0.15  OUT      VSS      OUT_N}
 }
 dict set CELL_DEVICES splitter {
@@ -276,7 +276,7 @@ dict set CELL_PINS window_starver {NODE_L MEL.s NODE_H MEH.d PHASE_L MPL.g PHASE
 dict set CELL_PINS detector_first {NODE -0.9 FINISH_N -1.6 OUT 0.9}
 dict set CELL_PINS detector_unit  {XIN 0.9 OUT -0.9}
 dict set CELL_PINS arbiter        {REQ_H 0.6 REQ_L -0.6 WIN_H 2.0 WIN_L -2.0}
-dict set CELL_PINS splitter       {IN MN1.g HOLD MNQ.g OPEN 1.6 DONE 2.3 PHASE_H MP7H.d PHASE_L MP7L.d}
+dict set CELL_PINS splitter       {IN MN1.g HOLD MP3.g OPEN 1.6 DONE 2.3 PHASE_H MP7H.d PHASE_L MP7L.d}
 dict set CELL_PINS window_gate    {FAST MP1.g HOLD MPR1.g SLOW MPS2.g OPEN -3.0 DONE -2.3 RST -7.3 RST_N -6.6}
 dict set CELL_PINS bias           {IBIAS 0.9 EN 1.6 VBN 2.3 VBP 3.0 VDD 3.7 VSS 4.4}
 
