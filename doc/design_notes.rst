@@ -560,6 +560,15 @@ calibration decided. The window gate took no window in that cycle. The cause
 was not found. The monitor is now held from CAL_DONE (section 5.7), so the
 firing margin counts the cycles up to CAL_DONE only.
 
+With sf devices at 1.98 V and 125 C, a case outside CI's corners, the gate
+took no window in 7 of the 32 slow cycles before CAL_DONE (top bench,
+schematic monitor, ``signoff sim`` run of 19:06 to 19:22 UTC): neither
+request rose, WIN_H and WIN_L kept the previous decision, and the calibrator
+counted it again as a vote. The calibration still ended with CAL_FAULT low at
+49.871%, and the firing margin reads -100 there. This case was not run
+before the finish source and the short units were resized (section 5.8); the
+window gate was not changed, and the cause is not found.
+
 5.5 Sampler aperture in the function check
 ------------------------------------------
 
