@@ -151,22 +151,19 @@ set, so a failed calibration gives no bits.
 4 Results
 =========
 
-Every figure below comes from the clean-clone CI run of commit e8c9082
-(started 2026-12-25 11:37 UTC), in which ``signoff run
+Every figure below comes from the clean-clone CI run of commit eb186e1
+(started 2026-12-25 19:23 UTC), in which ``signoff run
 signoff/mikro_toss.toml`` ran every bench at the five corners of the
 following table, and the top bench once more with slow devices and high
 passives at 1.98 V and 125 C (row residual_slow_hot), where the fast ring
 runs at its longest period of the range. The bias cell is simulated from its
 extraction and every other block from its schematic, the monitor included, so
 residual_error, which the specification asks of the extracted monitor, is met
-on the schematic; with the drawn monitor it reads 0.436% at tt, the only
-corner run with the present drawing (the monitor's configuration in the same
-CI run), and before the monitor's HOLD devices were drawn it missed at every
-corner but fs (signoff sim runs, 2026-12-25 06:54 to 07:25 UTC). The calibrated
-duties (residual rows, model_agreement and the duty tables) were taken again
-from that run's waveforms by the present measurement script, which averages
-the duty over four whole slow cycles; that run itself printed them over 32
-fast periods and read model_agreement 0.161%. Mismatch samples (30 fixed seeds) are at tt. Rows marked open
+on the schematic; with the drawn monitor it reads 0.418% at tt (the monitor's
+configuration in the same CI run), and with the present drawing it is missed
+at ss (2.17%), ff (1.00%), sf (3.71%) and fs (0.727%), where the calibration
+ends with CAL_FAULT low in 33 slow cycles (fs and sf in the same CI run, ss
+and ff in a ``signoff sim`` run of 2026-12-25 18:20 to 18:36 UTC). Mismatch samples (30 fixed seeds) are at tt. Rows marked open
 stand in the open items with their reasons (section 9), and limits are the
 specification's or the project's own.
 
@@ -246,7 +243,7 @@ The rows and their figures at each corner are listed in the following table.
      - 0.346
      - 0.215
      - schematic
-     - met on the schematic monitor, 0.436% at tt with the drawn monitor
+     - met on the schematic monitor; with the drawn monitor met at tt only, missed at ss, ff, sf and fs
    * - residual_error_stretch (%)
      - at most 0.25
      - 0.191
@@ -876,9 +873,10 @@ monitor is shown below.
    :width: 90%
 
 The drawn cells are judged by their own configuration, which also runs the
-top bench at tt with their extractions in the whole circuit for its own row
-power_drawn. Its results in the clean-clone CI run of commit e8c9082
-(2026-12-25, 11:37 UTC) are listed in the following table.
+top bench at tt, fs and sf with their extractions in the whole circuit for
+its own rows power_drawn (tt alone), calibration_drawn, cal_fault_drawn and
+fire_margin_drawn. Its results in the clean-clone CI run of commit eb186e1
+(2026-12-25, 19:23 UTC) are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -891,19 +889,30 @@ power_drawn. Its results in the clean-clone CI run of commit e8c9082
    * - LVS
      - monitor and bias cell match their schematics
    * - Area
-     - monitor 32,481 um2, bias 785 um2
+     - monitor 32,441 um2, bias 785 um2
    * - monitor_balance (extracted)
-     - 0.508% (tt), 0.456% (ff), 0.593% (fs), no decision (ss and sf), open
+     - 0.678% (tt), 0.341% (ff), 1.96% (sf), 0.584% (fs), no decision (ss),
+       open
    * - power_drawn (uW)
      - 307.3 at tt against 400 with the drawn monitor's extraction; open only
        because the other blocks are simulated from their schematics
+   * - calibration_drawn
+     - 33 slow cycles at tt, fs and sf against 40; open only for the same
+       reason
+   * - cal_fault_drawn
+     - CAL_FAULT low at tt, fs and sf; open only for the same reason
+   * - fire_margin_drawn (%)
+     - 24.7 (tt), 11.9 (fs), 9.45 (sf) against at least 10, open
    * - Fault
      - crossed_chain (a mislabelled chain pin) caught by LVS
 
 The extracted monitor is not yet balanced; its balance follows the window
 gate's timing and the splitter's node loads. With it in the whole circuit,
-residual_error reads 0.436% at tt in the same run. Every other bench
-therefore simulates the monitor's schematic.
+residual_error reads 0.418% at tt in the same run. It is missed at ss
+(2.17%), ff (1.00%), sf (3.71%) and fs (0.727%), where the calibration ends
+with CAL_FAULT low in 33 slow cycles (ss and ff in a ``signoff sim`` run of
+2026-12-25 18:20 to 18:36 UTC). Every other bench therefore simulates the
+monitor's schematic.
 
 9 Open limits
 =============
@@ -935,13 +944,16 @@ project's open-items list gives each one's reason and attempts in full.
      - 3.90 ps at sf
      - the track-and-hold sampler is not single-phase clocked
    * - monitor_balance, extracted monitor
-     - 0.508% (tt), 0.593% (fs), no decision at ss and sf
+     - 0.678% (tt), 1.96% (sf), 0.584% (fs), no decision at ss; met at ff (0.341%)
      - the drawn window gate's timing and the splitter's node loads set the balance, so every bench still simulates the monitor's schematic
    * - residual_error on the extracted monitor
-     - 0.436% at tt, the only corner run with the present drawing
+     - 0.418% at tt; missed at ss (2.17%), ff (1.00%), sf (3.71%) and fs (0.727%), with CAL_FAULT low at every corner
      - the drawn monitor's balance
-   * - power_drawn
-     - 307.3 uW at tt, within the limit on the netlist run
+   * - fire_margin_drawn
+     - 9.45% at sf against 10%
+     - the drawn window gate raises OPEN late, and the finish still starts from a node that its wiring loads
+   * - power_drawn, calibration_drawn and cal_fault_drawn
+     - 307.3 uW at tt, 33 slow cycles and CAL_FAULT low at tt, fs and sf, within the limits on the netlist run
      - the whole-circuit bench simulates the blocks other than the monitor and the bias cell from their schematics, which are not drawn
    * - min_entropy (stretch)
      - 0.138 to 0.220

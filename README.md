@@ -62,20 +62,18 @@ or while CAL_FAULT is set.
 
 ## 4 Results
 
-Every figure below comes from the clean-clone CI run of commit e8c9082, started on
-2026-12-25 at 11:37 UTC (the whole `signoff run signoff/mikro_toss.toml` inside it).
+Every figure below comes from the clean-clone CI run of commit eb186e1, started on
+2026-12-25 at 19:23 UTC (the whole `signoff run signoff/mikro_toss.toml` inside it).
 The own row residual_slow_hot runs the top bench with slow devices and high passives
 at 1.98 V and 125 C, where the fast ring runs at its longest period of the range.
 The bias cell is simulated from its extraction and every other block from its
 schematic, the monitor included, so residual_error, which the specification asks of
 the extracted monitor, is met on the schematic; with the drawn monitor it reads
-0.436% at tt, the only corner run with the present drawing (the monitor's
-configuration in the same CI run, taken again from its waveforms as below), and before the monitor's HOLD devices were drawn
-it missed at every corner but fs (signoff sim runs, 2026-12-25 06:54 to 07:25 UTC). The mismatch samples are at tt.
-The calibrated duties (residual rows, model_agreement and the duty tables) were taken
-again from that run's waveforms by the present `scripts/measure_top.py`, which averages
-the duty over four whole slow cycles (commit e2d534f, after that run); that run itself
-printed them over 32 fast periods and read model_agreement 0.161%.
+0.418% at tt (the monitor's configuration in the same CI run), and with the present
+drawing it is missed at ss (2.17%), ff (1.00%), sf (3.71%) and fs (0.727%), where the
+calibration ends with CAL_FAULT low in 33 slow cycles (fs and sf in the same CI run,
+ss and ff in a `signoff sim` run of 2026-12-25 18:20 to 18:36 UTC). The mismatch
+samples are at tt.
 Model rows come from the real-number model on block-simulated parameters. Limits are
 the specification's or the project's own, and rows marked open are listed with their
 reasons in `signoff/pending`. The datasheet ("mikro-toss datasheet", section 4) gives
@@ -85,7 +83,7 @@ the same table with the corners and the source of every row.
 |----------------------------|---------------|--------|--------|--------|--------|--------|-------|
 | function_typical           | works = 1     | 1      |        |        |        |        | met   |
 | function                   | works = 1     | 1      | 1      | 1      | 1      | 1      | met   |
-| residual_error (%)         | at most 0.5   | 0.191  | 0.127  | 0.041  | 0.346  | 0.215  | met on the schematic monitor, 0.436% at tt with the drawn monitor |
+| residual_error (%)         | at most 0.5   | 0.191  | 0.127  | 0.041  | 0.346  | 0.215  | met on the schematic monitor; with the drawn monitor met at tt only, missed at ss, ff, sf and fs |
 | residual_error_stretch (%) | at most 0.25  | 0.191  | 0.127  | 0.041  | 0.346  | 0.215  | missed at sf (stretch)        |
 | residual_slow_hot (%)      | at most 0.5   |        | 0.083  |        |        |        | met at 1.98 V and 125 C |
 | calibration_cycles         | at most 40    | 33     | 33     | 33     | 33     | 33     | met   |
@@ -158,25 +156,35 @@ layout is shown below (`make layout-png`).
 
 ![Drawn monitor](doc/monitor.png)
 
-`signoff run signoff/monitor.toml` judges both cells, and runs the top bench at tt with
-their extractions in the whole circuit for its own row power_drawn. The results of its
-run in the clean-clone CI run of commit e8c9082 (2026-12-25, 11:37 UTC) are listed in
+`signoff run signoff/monitor.toml` judges both cells, and runs the top bench at tt, fs
+and sf with their extractions in the whole circuit for its own rows power_drawn (tt
+alone), calibration_drawn, cal_fault_drawn and fire_margin_drawn. The results of its
+run in the clean-clone CI run of commit eb186e1 (2026-12-25, 19:23 UTC) are listed in
 the following table.
 
-| Check            | Result                                                          |
-|------------------|-----------------------------------------------------------------|
-| DRC              | zero errors in the kit's KLayout deck and Magic's full rules    |
-| LVS              | both cells match their schematics                               |
-| Area             | monitor 32,481 um2, bias 785 um2                                |
-| monitor_balance  | open: 0.508% at tt, 0.456% at ff, 0.593% at fs, no decision (99) at ss and sf |
-| power_drawn (uW) | 307.3 at tt against 400, with the drawn monitor's extraction; open only because the other blocks are simulated from their schematics |
-| Fault            | crossed_chain (a mislabelled chain pin) caught by LVS           |
+| Check                | Result                                                          |
+|----------------------|-----------------------------------------------------------------|
+| DRC                  | zero errors in the kit's KLayout deck and Magic's full rules    |
+| LVS                  | both cells match their schematics                               |
+| Area                 | monitor 32,441 um2, bias 785 um2                                |
+| monitor_balance      | open: 0.678% at tt, 0.341% at ff, 1.96% at sf, 0.584% at fs, no decision (99) at ss |
+| power_drawn (uW)     | 307.3 at tt against 400; open only because the other blocks are simulated from their schematics |
+| calibration_drawn    | 33 slow cycles at tt, fs and sf against 40; open only for the same reason |
+| cal_fault_drawn      | CAL_FAULT low at tt, fs and sf; open only for the same reason   |
+| fire_margin_drawn (%) | 24.7 at tt, 11.9 at fs, 9.45 at sf against at least 10; open    |
+| Fault                | crossed_chain (a mislabelled chain pin) caught by LVS           |
 
-The extracted monitor is not yet balanced: in that run monitor_balance reads 0.508% at
-tt, 0.456% at ff and 0.593% at fs, and at ss and sf one chain fires after the next slow
-edge of the bench's 50 ns slow period. The balance follows the window gate's timing and
-the splitter's node loads (design notes, sections 7.8, 7.9 and 5.7). The models configuration
-therefore still simulates the monitor's schematic.
+The extracted monitor is not yet balanced: in that run monitor_balance reads 0.678% at
+tt, 1.96% at sf and 0.584% at fs, and meets the limit only at ff (0.341%); at ss a
+request comes 47.6 ns into the bench's 50 ns slow period, so one pass gives no
+decision. The balance follows the window gate's timing and the splitter's node loads;
+the drawn window gate raises OPEN and DONE late in the fast ring's high phase at sf
+(design notes, sections 7.8, 7.9, 5.7 and 5.8). With the drawn monitor the whole circuit
+calibrates in 33 slow cycles with CAL_FAULT low at every corner (tt, fs and sf in that
+run, ss and ff in a `signoff sim` run of 2026-12-25 18:20 to 18:36 UTC), but its later
+request leaves only 9.45% of the slow period at sf, under the 10% of the models
+configuration's row fire_margin. The
+models configuration therefore still simulates the monitor's schematic.
 
 ## 6 Build and test
 
