@@ -112,7 +112,7 @@ are listed in the following table with their times at tt.
      - about 10 to 30 ns
      - opens after the corrector has settled on the new code
    * - Ungated finish, both chains fire
-     - about 36 ns
+     - about 35 ns
      - at least 10% of the slow period before the next edge (fire_margin)
    * - Decimator takes BIT
      - slow falling edge
@@ -237,26 +237,26 @@ The rows and their figures at each corner are listed in the following table.
      - met
    * - residual_error (%)
      - at most 0.5
-     - 0.191
-     - 0.127
-     - 0.041
-     - 0.346
-     - 0.215
+     - 0.197
+     - 0.142
+     - 0.063
+     - 0.371
+     - 0.209
      - schematic
      - met on the schematic monitor; with the drawn monitor met at tt only, missed at ss, ff, sf and fs
    * - residual_error_stretch (%)
      - at most 0.25
-     - 0.191
-     - 0.127
-     - 0.041
-     - 0.346
-     - 0.215
+     - 0.197
+     - 0.142
+     - 0.063
+     - 0.371
+     - 0.209
      - schematic
      - missed at sf (stretch)
    * - residual_slow_hot (%)
      - at most 0.5
      - .
-     - 0.083
+     - 0.049
      - .
      - .
      - .
@@ -282,7 +282,7 @@ The rows and their figures at each corner are listed in the following table.
      - met
    * - balance_error (%)
      - at most 0.35
-     - 0.622 (worst of 30, 10 above)
+     - 99 (worst of 30: 2 samples not bracketed, 0.811 worst of the rest, 11 above)
      - .
      - .
      - .
@@ -291,16 +291,16 @@ The rows and their figures at each corner are listed in the following table.
      - open
    * - balance_nominal (%)
      - at most 0.35
-     - 0.016
-     - 0.036
-     - 0.192
-     - 0.121
-     - 0.247
+     - 0.044
+     - 0.041
+     - 0.252
+     - 0.197
+     - 0.263
      - schematic
      - met
    * - balance_typical (%)
      - at most 0.35
-     - 0.016
+     - 0.044
      - .
      - .
      - .
@@ -354,8 +354,8 @@ The rows and their figures at each corner are listed in the following table.
      - open
    * - supply_shift (%)
      - at most 0.25
-     - 0.022
-     - 0.035
+     - 0.044
+     - 0.026
      - .
      - .
      - .
@@ -381,20 +381,20 @@ The rows and their figures at each corner are listed in the following table.
      - met
    * - enable_residual (%)
      - at most 0.5
-     - 0.207
-     - 0.133
-     - 0.045
-     - 0.311
-     - 0.210
+     - 0.199
+     - 0.144
+     - 0.054
+     - 0.326
+     - 0.218
      - schematic
      - met
    * - fire_margin (%)
      - at least 10
-     - 25.5
-     - 17.2
-     - 22.7
-     - 17.2
-     - 12.6
+     - 30.2
+     - 25.7
+     - 24.8
+     - 27.1
+     - 18.4
      - schematic
      - met
    * - bias_current (uA)
@@ -417,7 +417,7 @@ The rows and their figures at each corner are listed in the following table.
      - open
    * - model_agreement (%)
      - at most 0.15
-     - 0.136
+     - 0.142
      - .
      - .
      - .
@@ -429,7 +429,7 @@ The rows and their figures at each corner are listed in the following table.
      - 0.016
      - 0.121
      - 0.163
-     - 0.156
+     - 0.233
      - 0.171
      - model
      - met
@@ -438,7 +438,7 @@ The rows and their figures at each corner are listed in the following table.
      - 0.210
      - 0.142
      - 0.138
-     - 0.220
+     - 0.219
      - 0.177
      - model
      - missed (stretch, estimate)
@@ -504,11 +504,11 @@ from the top and sampler benches of the same run, beside the model's figure.
      - sf
      - fs
    * - calibrated duty (%)
-     - 49.809
-     - 49.873
-     - 50.041
-     - 49.654
-     - 50.215
+     - 49.803
+     - 49.858
+     - 50.063
+     - 49.629
+     - 50.209
    * - sampler asymmetry (ps)
      - +1.55
      - -0.46
@@ -522,16 +522,16 @@ from the top and sampler benches of the same run, beside the model's figure.
      - +0.102
      - -0.025
    * - probability of a one, transistors (%)
-     - 49.847
-     - 49.864
-     - 50.055
-     - 49.756
-     - 50.189
+     - 49.842
+     - 49.849
+     - 50.077
+     - 49.731
+     - 50.184
    * - probability of a one, model (%)
      - 49.984
      - 49.879
      - 50.163
-     - 50.156
+     - 50.233
      - 50.171
 
 The top bench's other figures are listed in the following table. The capture
@@ -567,23 +567,23 @@ margin is the time that WIN_H and WIN_L stay valid after a slow edge, less
      - 20.44
      - 21.68
    * - capture margin (ns)
-     - 3.54
+     - 3.56
      - 4.96
      - 3.84
-     - 3.45
+     - 3.44
      - 3.92
    * - edge at the sampler input (ps)
      - 68
      - 87
      - 62
-     - 89
+     - 85
      - 84
    * - power (uW)
      - 247.3
      - 156.9
-     - 428.4
+     - 428.3
      - 193.8
-     - 235.0
+     - 235.1
 
 5 Calibration curves
 ====================
@@ -694,9 +694,9 @@ the model, but it is not credited as entropy.
 
 The model's figures in the same run are listed in the following table. The
 model calibrates to within two codes of the transistors at tt (81 against
-79), and its calibrated duty lies 0.136% from theirs. At the other corners,
+79), and its calibrated duty lies 0.142% from theirs. At the other corners,
 where the specification does not compare them, the two differ by up to
-0.400% (sf). The
+0.502% (sf). The
 model takes the settled duty of each code, while in the whole circuit the
 corrector settles 11 to 21 ns after a code change (corrector_settling), into
 the window; that cause has not been separated by a run.
@@ -724,28 +724,28 @@ the window; that cause has not been separated by a run.
      - 48.92
      - 46.13
    * - balance point Db (%)
-     - 49.989
-     - 49.983
-     - 50.176
-     - 50.075
-     - 50.219
+     - 50.010
+     - 49.990
+     - 50.189
+     - 50.143
+     - 50.221
    * - final code
      - 81
      - 92
      - 91
-     - 119
+     - 120
      - 73
    * - calibrated duty (%)
      - 49.945
      - 49.888
      - 50.149
-     - 50.054
+     - 50.130
      - 50.197
    * - probability of a one (%)
      - 49.984
      - 49.879
      - 50.163
-     - 50.156
+     - 50.233
      - 50.171
    * - thermal jitter sigma (ps, estimate)
      - 33.7
@@ -791,19 +791,19 @@ estimates are printed, and the lower is the row's figure.
      - 0.995
      - 0.994
      - 0.989
-     - 0.990
+     - 0.988
      - 0.992
    * - jitter bound
      - 0.210
      - 0.142
      - 0.138
-     - 0.220
+     - 0.219
      - 0.177
    * - min_entropy (estimate)
      - 0.210
      - 0.142
      - 0.138
-     - 0.220
+     - 0.219
      - 0.177
 
 The slow ring is too quiet for the stretch row's 0.99. The jitter bound needs
@@ -929,8 +929,8 @@ project's open-items list gives each one's reason and attempts in full.
      - Figure
      - Reason
    * - balance_error
-     - 0.622% worst of 30 (10 above 0.35%)
-     - the monitor's steering switches and the dump of its shared window current set about 0.3% sigma, and the larger MIM first nodes give the sense threshold and the finish current more weight
+     - 0.811% worst of the 28 bracketed samples, 2 samples not bracketed (11 of 30 above 0.35%)
+     - the monitor's steering switches and the dump of its shared window current set about 0.3% sigma, and the larger MIM first nodes give the sense threshold and the finish current more weight; with the faster finish the lead per unit of duty is smaller, so the balance bench's steps miss the flip point of two samples
    * - corrector_step
      - 0.301% (ss), 0.258% (sf), 0.360% (fs)
      - each leg that switches on loses a part of an LSB where the ramp cascode has little headroom
@@ -956,7 +956,7 @@ project's open-items list gives each one's reason and attempts in full.
      - 307.3 uW at tt, 33 slow cycles and CAL_FAULT low at tt, fs and sf, within the limits on the netlist run
      - the whole-circuit bench simulates the blocks other than the monitor and the bias cell from their schematics, which are not drawn
    * - min_entropy (stretch)
-     - 0.138 to 0.220
+     - 0.138 to 0.219
      - the slow ring is a plain weak ring (section 7)
    * - corrector-leg fault
      - caught with steps of 0.88% to 1.70%, not counted

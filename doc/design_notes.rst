@@ -739,6 +739,16 @@ in the clean-clone CI run of commit e8c9082; extracted it reads 0.678% (tt),
 request comes 47.6 ns into the bench's 50 ns slow period (run of 18:25 to
 18:35 UTC).
 
+The faster finish gives less lead for a unit of duty, about 22 ps for 1% at
+tt (sample 8 of the mismatch run). In the clean-clone CI run of commit
+eb186e1 (19:23 UTC) the balance bench's fixed steps therefore did not bracket
+the flip point of two of the 30 mismatch samples (8 and 20, whose phase lines
+put it at 49.68% and 49.63%), which print 99, and the other 28 read at most
+0.811% (sample 14); balance_error was open before at 0.622%. In the same run
+residual_error reads 0.197% (tt), 0.142% (ss), 0.063% (ff), 0.371% (sf) and
+0.209% (fs) on the schematic monitor, fire_margin at least 18.4% (fs), and
+model_agreement 0.142%.
+
 Tried on the way and not kept:
 
 * The finish source alone at W = 8 um, L = 2 um: the whole circuit calibrated

@@ -83,29 +83,29 @@ the same table with the corners and the source of every row.
 |----------------------------|---------------|--------|--------|--------|--------|--------|-------|
 | function_typical           | works = 1     | 1      |        |        |        |        | met   |
 | function                   | works = 1     | 1      | 1      | 1      | 1      | 1      | met   |
-| residual_error (%)         | at most 0.5   | 0.191  | 0.127  | 0.041  | 0.346  | 0.215  | met on the schematic monitor; with the drawn monitor met at tt only, missed at ss, ff, sf and fs |
-| residual_error_stretch (%) | at most 0.25  | 0.191  | 0.127  | 0.041  | 0.346  | 0.215  | missed at sf (stretch)        |
-| residual_slow_hot (%)      | at most 0.5   |        | 0.083  |        |        |        | met at 1.98 V and 125 C |
+| residual_error (%)         | at most 0.5   | 0.197  | 0.142  | 0.063  | 0.371  | 0.209  | met on the schematic monitor; with the drawn monitor met at tt only, missed at ss, ff, sf and fs |
+| residual_error_stretch (%) | at most 0.25  | 0.197  | 0.142  | 0.063  | 0.371  | 0.209  | missed at sf (stretch)        |
+| residual_slow_hot (%)      | at most 0.5   |        | 0.049  |        |        |        | met at 1.98 V and 125 C |
 | calibration_cycles         | at most 40    | 33     | 33     | 33     | 33     | 33     | met   |
 | power (uW)                 | at most 400   | 247.3  |        |        |        |        | met   |
-| balance_error (%)          | at most 0.35  | 0.622 (worst of 30, 10 above) |  |  |  |        | open  |
-| balance_nominal (%)        | at most 0.35  | 0.016  | 0.036  | 0.192  | 0.121  | 0.247  | met   |
-| balance_typical (%)        | at most 0.35  | 0.016  |        |        |        |        | met   |
+| balance_error (%)          | at most 0.35  | 99 (worst of 30: 2 samples not bracketed, 0.811 worst of the rest, 11 above) |  |  |  |        | open  |
+| balance_nominal (%)        | at most 0.35  | 0.044  | 0.041  | 0.252  | 0.197  | 0.263  | met   |
+| balance_typical (%)        | at most 0.35  | 0.044  |        |        |        |        | met   |
 | corrector_low (%)          | at most 44    | 39.88  | 35.33  | 42.81  | 35.29  | 39.67  | met   |
 | corrector_high (%)         | at least 56   | 60.45  | 61.09  | 56.85  | 57.63  | 62.36  | met   |
 | corrector_step (%)         | at most 0.25  | 0.228  | 0.301  | 0.189  | 0.258  | 0.360  | open  |
 | corrector_settling (ns)    | at most 6     | 14.45  | 11.33  | 11.67  | 21.29  | 14.46  | open  |
 | corrector_mismatch (%)     | at most 0.25  | 0.510 (worst of 30, 7 above) |  |  |  |        | open  |
-| supply_shift (%)           | at most 0.25  | 0.022  | 0.035  |        |        |        | met   |
+| supply_shift (%)           | at most 0.25  | 0.044  | 0.026  |        |        |        | met   |
 | startup (ns)               | at most 1000  | 130.7  | 158.6  | 116.4  | 145.5  | 132.6  | met   |
 | enable_function            | works = 1     | 1      | 1      | 1      | 1      | 1      | met   |
-| enable_residual (%)        | at most 0.5   | 0.207  | 0.133  | 0.045  | 0.311  | 0.210  | met   |
-| fire_margin (%)            | at least 10   | 25.5   | 17.2   | 22.7   | 17.2   | 12.6   | met   |
+| enable_residual (%)        | at most 0.5   | 0.199  | 0.144  | 0.054  | 0.326  | 0.218  | met   |
+| fire_margin (%)            | at least 10   | 30.2   | 25.7   | 24.8   | 27.1   | 18.4   | met   |
 | bias_current (uA)          | at most 40    | 10.20  | 9.88   | 10.66  | 9.89   | 10.30  | met   |
 | sampler_asymmetry (ps)     | at most 3     | 1.55   | 0.46   | 0.61   | 3.90   | 1.06   | open  |
-| model_agreement (%)        | at most 0.15  | 0.136  |        |        |        |        | met (model) |
-| model_p_one (%)            | at most 0.5   | 0.016  | 0.121  | 0.163  | 0.156  | 0.171  | met (model) |
-| min_entropy (bit/bit)      | at least 0.99 | 0.210  | 0.142  | 0.138  | 0.220  | 0.177  | missed (stretch, model estimate) |
+| model_agreement (%)        | at most 0.15  | 0.142  |        |        |        |        | met (model) |
+| model_p_one (%)            | at most 0.5   | 0.016  | 0.121  | 0.163  | 0.233  | 0.171  | met (model) |
+| min_entropy (bit/bit)      | at least 0.99 | 0.210  | 0.142  | 0.138  | 0.219  | 0.177  | missed (stretch, model estimate) |
 | logic_bench                | 0 failures    | 0      |        |        |        |        | met   |
 | logic_reset                | 0 unknowns    | 0      |        |        |        |        | met   |
 | flow_violations            | 0             | 0      |        |        |        |        | met   |
@@ -119,11 +119,11 @@ the same run.
 
 | Figure                                     | tt     | ss     | ff     | sf     | fs     |
 |--------------------------------------------|--------|--------|--------|--------|--------|
-| calibrated duty (%)                        | 49.809 | 49.873 | 50.041 | 49.654 | 50.215 |
+| calibrated duty (%)                        | 49.803 | 49.858 | 50.063 | 49.629 | 50.209 |
 | sampler asymmetry (ps)                     | +1.55  | -0.46  | +0.61  | +3.90  | -1.06  |
 | sampler asymmetry over the fast period (%) | +0.039 | -0.009 | +0.014 | +0.102 | -0.025 |
-| probability of a one, transistors (%)      | 49.847 | 49.864 | 50.055 | 49.756 | 50.189 |
-| probability of a one, model (%)            | 49.984 | 49.879 | 50.163 | 50.156 | 50.171 |
+| probability of a one, transistors (%)      | 49.842 | 49.849 | 50.077 | 49.731 | 50.184 |
+| probability of a one, model (%)            | 49.984 | 49.879 | 50.163 | 50.233 | 50.171 |
 
 The top bench's other figures from the same run are given in the following table.
 The capture margin is the time that WIN_H and WIN_L stay valid after a slow edge,
@@ -134,8 +134,8 @@ less 1 ns for the logic's clock insertion and hold.
 | final_code              | 79     | 90     | 87     | 110    | 71     |
 | fast_mhz                | 248.8  | 192.7  | 227.9  | 262.7  | 237.0  |
 | slow_mhz                | 20.03  | 15.71  | 20.95  | 20.44  | 21.68  |
-| capture_margin_ns       | 3.54   | 4.96   | 3.84   | 3.45   | 3.92   |
-| power_uw                | 247.3  | 156.9  | 428.4  | 193.8  | 235.0  |
+| capture_margin_ns       | 3.56   | 4.96   | 3.84   | 3.44   | 3.92   |
+| power_uw                | 247.3  | 156.9  | 428.3  | 193.8  | 235.1  |
 
 The logic (calibrator and decimator, 247 instances) takes 61.4 uW at tt and 20 MHz
 in the flow's power report, beside the analog macro's 247.3 uW. The model's
