@@ -590,7 +590,8 @@ margin is the time that WIN_H and WIN_L stay valid after a slow edge, less
 
 The curves below are drawn by ``scripts/plot_datasheet.py`` (``make
 datasheet-plots``) from the run folders of the clean-clone CI run of commit
-e8c9082 (started 2026-12-25 11:37 UTC), the run of section 4. The corrector's
+d94dcf7 (started 2026-12-25 20:40 UTC), whose figures equal those of the run
+of section 4. The corrector's
 transfer
 at the corners comes from the model bench's corrector grid, which reads each
 code after it has settled.

@@ -208,47 +208,40 @@ signed off, so the project is not signed off while `signoff/pending` holds a row
 `make test`, which runs the two sign-off configurations side by side. The last
 clean-clone CI run, on this machine's 8 cores with an empty HOME, is listed in the
 following table. The core-minutes are the machine's busy CPU time at normal priority
-over the run, read from the kernel's counters; a run of the monitor's configuration
-at the lowest priority ran beside it from 12:22 UTC and took 35 more. This machine
-runs the benches about 3.5 times slower than the one of the earlier CI runs (the top
-bench at tt alone took more than 24 minutes of CPU, against 6.9).
+over the run, read from the kernel's counters.
 
-| Run (commit e8c9082, started 2026-12-25 11:37 UTC) | Wall time          | Core-minutes |
+| Run (commit d94dcf7, started 2026-12-25 20:40 UTC) | Wall time          | Core-minutes |
 |----------------------------------------------------|--------------------|--------------|
-| `.ci/run` in a clean clone                         | 107.7 min (6459 s) | 806          |
-| `signoff run signoff/mikro_toss.toml`, spec check  | 105.9 min (6351 s) |              |
-| its faults check (3 faults, two cores each)        | 1.5 min (88 s)     |              |
-| `signoff run signoff/monitor.toml`, beside it      | 26 min             |              |
+| `.ci/run` in a clean clone                         | 67.4 min (4046 s)  | 525          |
+| `signoff run signoff/mikro_toss.toml`, spec check  | 66.3 min (3976 s)  |              |
+| its faults check (3 faults, two cores each)        | 0.9 min (55 s)     |              |
+| `signoff run signoff/monitor.toml`, beside it      | 25 min             |              |
 
-That run ended with SIGNOFF FAIL on both configurations: the monitor's row
-power_drawn was not listed as open (it is judged on extracted netlists, and the
-whole-circuit bench's other blocks are not drawn), model_agreement read 0.161%
-with the duty taken over 32 fast periods, and supply_shift, now met, still had its
-open item. The next commits list power_drawn (a run of the monitor's configuration
-alone in a clean clone of commit a07db36 then ended SIGNOFF OPEN, exit 0), take the
-duty over four whole slow cycles (0.136% on the same waveforms) and remove that
-item; the tree as submitted was not run whole.
+That run ended SIGNOFF OPEN on both configurations, exit 0. Its figures equal those
+of the clean-clone CI run of commit eb186e1 (19:23 to 20:28 UTC), which sections 4
+and 5 cite and whose circuit, benches and configurations are the same; that run's
+models configuration ended SIGNOFF OPEN, and its monitor configuration SIGNOFF FAIL,
+because signoff judges the item fire_margin_drawn/schematic apart from its row and
+the item was not yet listed as open. The commits after d94dcf7 change documents and
+the texts of open items only.
 
 The longest single runs of that CI, from its run folders, are given in the following
 table.
 
 | Run                                   | Wall time  |
 |---------------------------------------|------------|
-| corrector sweep at ss (10 ps step)    | 54.2 min   |
-| corrector sweep at ff (10 ps step)    | 50.8 min   |
-| corrector sweep at fs (10 ps step)    | 48.3 min   |
-| ripple at ss (two simulations)        | 41.0 min   |
-| top at tt with the drawn monitor      | 25.6 min   |
+| corrector sweep at ff (10 ps step)    | 29 min     |
+| corrector sweep at ss (10 ps step)    | 28 min     |
+| corrector sweep at tt (10 ps step)    | 25 min     |
+| top at tt with the drawn monitor      | 24 min     |
+| top at sf with the drawn monitor      | 24 min     |
 
-The CI run that landed commit 7902693 took 6955 s by CI's own report. This one
-adds the monitor configuration's whole-circuit run at tt (row power_drawn) and
-saves time in two places: the benches release RST_N or EN at 150 ns instead of
-300 ns, and the two planted monitor faults are judged on balance_typical, one
-balance run each, so the faults check took 1.5 minutes against 26 in the
-clean-clone CI run of commit b368ec4. The whole CI stays over the 180 core-minutes
-that a machine of 2 cores can run within CI's 120 minutes (listed as ci_time in
-`signoff/pending`): the sixteen whole-circuit calibrations of the spec check alone
-take 20 to 40 minutes each here.
+The CI run that landed commit 2ee979c took 5663 s by CI's own report. This one adds
+the monitor configuration's whole-circuit runs at fs and sf (rows calibration_drawn,
+cal_fault_drawn and fire_margin_drawn) beside its run at tt. The whole CI stays over
+the 180 core-minutes that a machine of 2 cores can run within CI's 120 minutes (listed
+as ci_time in `signoff/pending`): the sixteen whole-circuit calibrations of the spec
+check and the monitor configuration's three took 9 to 24 minutes each in that run.
 
 ## 7 Files
 
