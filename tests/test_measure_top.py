@@ -106,7 +106,7 @@ def test_calibration_never_done_in_a_short_run_fails():
 
 
 def test_calibration_never_done_counts_every_cycle():
-    # the sequencer's time-out: the run goes on 64 slow cycles without CAL_DONE
+    # as after the sequencer's time-out: the run goes on 65 slow cycles, past 40, without CAL_DONE
     figures = measure(run(done=1.0, fault=True, cycles_after=32.5), VDD)
     assert figures["cal_cycles"] == 65
     assert figures["cal_fault"] == 1
